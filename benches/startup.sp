@@ -1,4 +1,4 @@
-farthing-rail start-up: EN rises with a resistive load drawing the minimum or the full current at 0.9 V
+farthing-rail start-up: EN rises with a resistive load drawing the minimum or the full current at 0.9 V, run until VOUT has settled
 
 .include fixture.spice
 .include dut.spice
@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(en)
-tran 0.2u 360u
+tran 0.2u 1500u
 wrdata startup.txt v(vout) v(en)
 .endc
 .end

@@ -12,6 +12,12 @@ VOUT_TARGET = 0.9
 VOUT_BAND = 0.035
 LEVEL_WINDOW = 1e-6
 
+# Start-up is judged against the settled VOUT: its mean over the last 10 us, once it has
+# moved by no more than 3 mV over the last 100 us.
+FINAL_WINDOW = 10e-6
+DRIFT_WINDOW = 100e-6
+DRIFT_LIMIT = 3e-3
+
 # A load sample within 0.01% of the step from a level counts as sitting on it. We keep this
 # tight because ngspice's first step after a breakpoint can already be 1% into the edge.
 AT_LEVEL = 1e-4
@@ -132,25 +138,39 @@ def step_response(t, vout, iload, imd=None):
     return figures
 
 
-def startup_response(t, vout, en):
+def startup_response(t, vout, en, drift_window=DRIFT_WINDOW):
+    """Enable to VOUT within 2% of its settled value, judged only on a run that has settled.
+
+    The settled value is VOUT's mean over the last FINAL_WINDOW of the run. A VOUT that still
+    moves by more than DRIFT_LIMIT over the last drift_window, or that ends outside the VOUT
+    window, has no settled value, and the run cannot decide the figure.
+    """
     en_final = en[-1]
     if not en_final > 0 or en[0] >= 0.5 * en_final:
         raise MeasureError(f"EN does not rise (from {en[0]:.6g} V to {en_final:.6g} V)")
     _, enable = first_reach(t, en, 0.5 * en_final, rising=True)
 
-    tail_start = t[-1] - 0.02 * (t[-1] - t[0])
-    final = average(t, vout, tail_start, t[-1])
+    if t[-1] - drift_window < enable:
+        raise MeasureError(
+            f"the run ends {(t[-1] - enable) * 1e6:.6g} us after enable, shorter than the "
+            f"{drift_window * 1e6:.6g} us drift window")
+    final = average(t, vout, t[-1] - FINAL_WINDOW, t[-1])
     if final < 0.5 * VOUT_TARGET:
         raise MeasureError(f"VOUT ends at {final:.6g} V, so the regulator did not start")
-    settle = settle_time(t, vout, enable, final, 0.02 * abs(final))
-    if enable + settle > tail_start:
+    _, tail = segment(t, vout, t[-1] - drift_window, t[-1])
+    drift = tail.max() - tail.min()
+    if drift > DRIFT_LIMIT:
         raise MeasureError(
-            "VOUT is still leaving 2% of its final value in the last 2% of the run, "
-            "so the final value is not settled (run too short?)")
+            f"VOUT still moves by {drift * 1e3:.3g} mV over the last {drift_window * 1e6:.6g} us "
+            f"(at most {DRIFT_LIMIT * 1e3:.3g} mV), so it has not settled (run too short?)")
+    if abs(final - VOUT_TARGET) > VOUT_BAND:
+        raise MeasureError(
+            f"VOUT settles at {final:.6g} V, outside {VOUT_TARGET:.6g} V +- {VOUT_BAND * 1e3:.3g} mV")
 
+    settle = settle_time(t, vout, enable, final, 0.02 * final)
     _, after_enable = segment(t, vout, enable, t[-1])
     overshoot = max(0.0, after_enable.max() - final)
-    return {"settle_us": settle * 1e6, "overshoot_mv": overshoot * 1e3}
+    return {"settle_us": settle * 1e6, "overshoot_mv": overshoot * 1e3, "final_v": final}
 
 
 def idle_currents(t, ivin, ibias, iout):

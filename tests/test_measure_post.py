@@ -102,11 +102,12 @@ def test_without_signoff_dir():
 
 
 def test_startup_end_to_end(tmp_path):
-    columns = {"v(vout)": pwl((0, 0), (10, 0), (30, 0.95), (40, 0.9), (100, 0.9)),
-               "v(en)": pwl((0, 0), (5, 0), (6, 1.2), (100, 1.2))}
-    write(tmp_path / "startup.txt", "time", TIME, columns)
+    time = np.linspace(0, 300 * us, 3001)
+    vout = np.interp(time, np.array([0, 10, 30, 40, 300]) * us, [0, 0, 0.95, 0.9, 0.9])
+    en = np.interp(time, np.array([0, 5, 6, 300]) * us, [0, 0, 1.2, 1.2])
+    write(tmp_path / "startup.txt", "time", time, {"v(vout)": vout, "v(en)": en})
     figures = figures_of(run_post("startup.py", tmp_path))
-    assert figures == pytest.approx({"settle_us": 30.9, "overshoot_mv": 50}, abs=0.001)
+    assert figures == pytest.approx({"settle_us": 30.9, "overshoot_mv": 50, "final_v": 0.9}, abs=0.001)
 
 
 def test_idle_end_to_end(tmp_path):

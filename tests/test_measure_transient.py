@@ -89,41 +89,91 @@ def test_average_is_time_weighted():
     assert average(t, y, 5.0, 10.0) == pytest.approx(7.5)
 
 
+SHORT_DRIFT = 20 * us
+START_TIME = np.linspace(0, 1500 * us, 15001)
+ENABLE = pwl((0, 0), (10, 0), (10.1, 1.2), (1500, 1.2), t=START_TIME)
+
+
 def test_startup_figures():
     en = pwl((0, 0), (5, 0), (6, 1.2), (100, 1.2))
     vout = pwl((0, 0), (10, 0), (30, 0.95), (40, 0.9), (100, 0.9))
-    figures = startup_response(TIME, vout, en)
+    figures = startup_response(TIME, vout, en, drift_window=SHORT_DRIFT)
     assert figures["settle_us"] == pytest.approx(36.4 - 5.5, abs=0.001)
     assert figures["overshoot_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["final_v"] == pytest.approx(0.9)
 
 
 def test_startup_without_overshoot():
     en = pwl((0, 0), (5, 0), (6, 1.2), (100, 1.2))
-    vout = pwl((0, 0), (10, 0), (30, 0.8), (100, 0.8))
-    figures = startup_response(TIME, vout, en)
+    vout = pwl((0, 0), (10, 0), (30, 0.88), (100, 0.88))
+    figures = startup_response(TIME, vout, en, drift_window=SHORT_DRIFT)
     assert figures["overshoot_mv"] == 0
-    assert figures["settle_us"] == pytest.approx(10 + 20 * 0.784 / 0.8 - 5.5, abs=0.001)
+    assert figures["settle_us"] == pytest.approx(10 + 20 * 0.98 - 5.5, abs=0.001)
 
 
 @pytest.mark.parametrize("corners", [
-    [(0, 0), (95, 0), (99.5, 0.9), (100, 0.9)],
+    [(0, 0), (10, 0), (30, 0.8), (95, 0.8), (99.5, 0.9), (100, 0.9)],
     [(0, 0), (10, 0), (30, 0.9), (98.5, 0.9), (98.9, 0.95), (99.3, 0.9), (100, 0.9)],
 ])
 def test_startup_still_moving_at_the_end_fails(corners):
     en = pwl((0, 0), (5, 0), (6, 1.2), (100, 1.2))
     with pytest.raises(MeasureError, match="run too short"):
-        startup_response(TIME, pwl(*corners), en)
+        startup_response(TIME, pwl(*corners), en, drift_window=SHORT_DRIFT)
+
+
+FALL_TAU = 300
+
+
+def overshoot_then_slow_fall(t):
+    """Up to 1.03 V at 60 us, above 1.0 V until about 145 us, then a slow fall to 0.906 V."""
+    fall = 0.906 + 0.124 * np.exp(-(t / us - 60) / FALL_TAU)
+    return np.where(t < 60 * us, np.interp(t / us, [0, 10, 60], [0, 0, 1.03]), fall)
+
+
+def test_startup_overshoot_then_slow_fall_gives_the_long_time():
+    vout = overshoot_then_slow_fall(START_TIME)
+    figures = startup_response(START_TIME, vout, ENABLE)
+    final = figures["final_v"]
+    entry = 60 + FALL_TAU * np.log(0.124 / (final - 0.906 + 0.02 * final))
+    assert final == pytest.approx(0.907, abs=2e-4)
+    assert figures["settle_us"] == pytest.approx(entry - 10.05, abs=0.5)
+    assert 600 < figures["settle_us"] < 650
+    assert figures["overshoot_mv"] == pytest.approx(123, abs=0.5)
+
+
+def test_startup_overshoot_then_slow_fall_cut_short_fails():
+    short = START_TIME[START_TIME <= 360 * us]
+    with pytest.raises(MeasureError, match="has not settled"):
+        startup_response(short, overshoot_then_slow_fall(short), ENABLE[:short.size])
+
+
+def test_startup_slow_drift_out_of_the_window_fails():
+    vout = pwl((0, 0), (10, 0), (60, 0.9), (1500, 0.83), t=START_TIME)
+    with pytest.raises(MeasureError, match="has not settled"):
+        startup_response(START_TIME, vout, ENABLE)
+
+
+def test_startup_settled_outside_the_window_fails():
+    vout = pwl((0, 0), (10, 0), (60, 0.85), (1500, 0.85), t=START_TIME)
+    with pytest.raises(MeasureError, match="outside 0.9 V"):
+        startup_response(START_TIME, vout, ENABLE)
+
+
+def test_startup_run_shorter_than_the_drift_window_fails():
+    short = START_TIME[START_TIME <= 80 * us]
+    vout = pwl((0, 0), (10, 0), (30, 0.9), (80, 0.9), t=short)
+    with pytest.raises(MeasureError, match="shorter than"):
+        startup_response(short, vout, ENABLE[:short.size])
 
 
 def test_startup_that_never_comes_up_fails():
-    en = pwl((0, 0), (5, 0), (6, 1.2), (100, 1.2))
     with pytest.raises(MeasureError, match="did not start"):
-        startup_response(TIME, np.zeros_like(TIME), en)
+        startup_response(START_TIME, np.zeros_like(START_TIME), ENABLE)
 
 
 def test_startup_without_enable_fails():
     with pytest.raises(MeasureError, match="EN does not rise"):
-        startup_response(TIME, pwl((0, 0.9), (100, 0.9)), np.zeros_like(TIME))
+        startup_response(START_TIME, pwl((0, 0.9), (1500, 0.9), t=START_TIME), np.zeros_like(START_TIME))
 
 
 def test_idle_average_over_second_half():

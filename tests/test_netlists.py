@@ -25,24 +25,32 @@ def logical_lines(path):
     return lines
 
 
+def subcircuits_of(path, strict=True):
+    """Subcircuits of a file; with strict, an element outside every subcircuit is an error."""
+    subcircuits = {}
+    current = None
+    for line in logical_lines(path):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            subcircuits[current] = {"file": path.name, "ports": words[2:], "elements": []}
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("."):
+            continue
+        elif current is None:
+            if strict:
+                raise AssertionError(f"{path.name}: element outside a subcircuit: {line}")
+        else:
+            subcircuits[current]["elements"].append(words)
+    return subcircuits
+
+
 def read_subcircuits():
     subcircuits = {}
     for path in sorted(IP.glob("*.spice")):
-        current = None
-        for line in logical_lines(path):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1]
-                subcircuits[current] = {"file": path.name, "ports": words[2:], "elements": []}
-            elif keyword == ".ends":
-                current = None
-            elif keyword.startswith("."):
-                continue
-            elif current is None:
-                raise AssertionError(f"{path.name}: element outside a subcircuit: {line}")
-            else:
-                subcircuits[current]["elements"].append(words)
+        subcircuits.update(subcircuits_of(path))
     return subcircuits
 
 
@@ -145,3 +153,33 @@ op
     assert not missing, f"ngspice printed no areas for {missing[:5]}; log tail: {run.stdout[-500:]}"
     empty = [path for path, (source, drain) in areas.items() if source <= 0 or drain <= 0]
     assert not empty, f"devices with zero junction area: {empty[:5]}"
+
+
+# The loop deck repeats ldo_core and ldo with the two breaks opened: G splits into GA (driven by the
+# fold) and GB (the pass gates), VCTRL into CA (driven by the EA) and CB (MC1's gate).
+PROBE_NETS = {"GA": "G", "GB": "G", "CA": "VCTRL", "CB": "VCTRL"}
+
+
+def wiring(elements, rename=None):
+    rename = rename or {}
+    return sorted(" ".join(rename.get(word, word) for word in words) for words in elements)
+
+
+def test_loop_deck_repeats_the_core(subcircuits):
+    deck = subcircuits_of(ROOT / "benches" / "loop.sp", strict=False)
+    assert {"loop_core", "loop_top"} <= set(deck), "benches/loop.sp must define loop_core and loop_top"
+
+    probed = deck["loop_core"]
+    used = {word for words in probed["elements"] for word in words}
+    assert set(PROBE_NETS) <= used, f"probe nets {sorted(set(PROBE_NETS) - used)} are not wired in loop_core"
+    assert set(PROBE_NETS) <= set(probed["ports"]), "loop_core must bring the probe nets out"
+
+    core = wiring(subcircuits["ldo_core"]["elements"])
+    copy = wiring(probed["elements"], PROBE_NETS)
+    assert copy == core, (
+        f"loop_core differs from ldo_core: only in the core {sorted(set(core) - set(copy))}, "
+        f"only in the loop deck {sorted(set(copy) - set(core))}")
+
+    top = wiring(subcircuits["ldo"]["elements"])
+    copy_top = [line.replace(" GA GB CA CB loop_core", " ldo_core") for line in wiring(deck["loop_top"]["elements"])]
+    assert sorted(copy_top) == top, "loop_top differs from ldo in more than the probe ports"
