@@ -1,4 +1,4 @@
-farthing-rail mismatch: VOUT at 5 mA
+farthing-rail mismatch: idle current after start-up, then VOUT at 5 mA
 
 .include fixture.spice
 .include dut.spice
@@ -8,14 +8,22 @@ farthing-rail mismatch: VOUT at 5 mA
 VEN en_source 0 pwl(0 0 5u 0 5.1u {vdd})
 REN en_source en 10k
 RRANGE range 0 10k
-RLOAD vout 0 {0.9/iload_min}
-ILOAD vout 0 pwl(0 0 300u 0 310u 5m)
+VSENSE vout load 0
+RLOAD load 0 {0.9/iload_min}
+ILOAD load 0 pwl(0 0 450u 0 451u 5m)
 
 .control
 set num_threads=1
-save v(vout)
-tran 0.5u 400u
+save v(vout) i(vin) i(vsense) v(ibias_pin)
+tran 0.5u 560u
+
+* ground current over the last 50 us before the ramp
+let ignd = -i(vin) + 10n - v(ibias_pin)/10G - i(vsense)
+meas tran iq_avg avg ignd from=400u to=450u
+let iq_na = iq_avg*1e9
+meas tran vout_idle avg v(vout) from=400u to=450u
+let vout_idle_v = vout_idle
 let vout_full_v = v(vout)[length(time)-1]
-print vout_full_v
+print iq_na vout_idle_v vout_full_v
 .endc
 .end
