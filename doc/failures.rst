@@ -161,3 +161,14 @@ With MD's excess counted from twice its idle current, MD already passed that
 threshold at ff and 27 C. The mirror into the fold then carried 15 nA at the
 minimum load, MC1 ran at 17 nA, and the loop read a negative phase margin
 there. The threshold is now three times the idle current.
+
+Start-up read from a drifting VOUT
+----------------------------------
+The start-up bench ran 360 us and took VOUT's mean over the last 2% of the
+run as its final value. At ss and 0 C VOUT was still 1.005 V there and
+falling, so the row read 260 us and was called met, while VOUT reached 2% of
+its settled 0.906 V only 1035 us after enable. The bench now runs 1.5 ms, and
+the measurement refuses a run whose VOUT still moves by more than 3 mV over
+its last 100 us or settles outside the VOUT window. Start-up is then judged
+against the settled value. The same run gives 799 us at ss and 70 C and
+312 us at tt.
