@@ -16,10 +16,11 @@ ILOAD load 0 pwl(0 {iload_min} 20u {iload_min} 21u {full} 120u {full} 121u {iloa
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vsense) @n.xdut.xcore.xdyn.xmd.nsg13_lv_pmos[ids]
+save v(vout) i(vsense) @n.xdut.xcore.xdyn.xmd.nsg13_lv_pmos[ids] v(xdut.xcore.droop) @n.xdut.xcore.xdroop.xmpull.nsg13_lv_nmos[ids]
 tran 0.05u 300u
 let iload = i(vsense)
 let imd = abs(@n.xdut.xcore.xdyn.xmd.nsg13_lv_pmos[ids])
-wrdata step.txt v(vout) iload imd
+let ipull = abs(@n.xdut.xcore.xdroop.xmpull.nsg13_lv_nmos[ids])
+wrdata step.txt v(vout) iload imd v(xdut.xcore.droop) ipull
 .endc
 .end

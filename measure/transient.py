@@ -232,3 +232,25 @@ def steady_points(t, vout, ve, tail, phase):
         "vout_max_v": levels.max(),
         "ea_headroom_mv": min(headroom) * 1e3,
     }
+
+
+def detector_timing(t, iload, pulse, pull_current, budget_ns):
+    """Firing time of the droop detector and the charge it pulls from G by the budget time.
+
+    Both are counted from the start of the load ramp. The detector fires when its pulse
+    crosses half of its swing above the level it had at the ramp's start.
+    """
+    if pulse is None or pull_current is None:
+        raise MeasureError("the detector's pulse and pull current are both needed")
+    if not budget_ns > 0:
+        raise MeasureError(f"budget of {budget_ns} ns is not positive")
+    rise_start, _, fall_start, _ = load_edges(t, iload)
+    start = np.searchsorted(t, rise_start)
+    idle = pulse[start]
+    peak = pulse[start:np.searchsorted(t, fall_start)].max()
+    if not peak > idle + 0.1:
+        raise MeasureError(f"the detector does not fire (pulse from {idle:.6g} V to at most {peak:.6g} V)")
+    _, fire = first_reach(t, pulse, 0.5 * (idle + peak), rising=True, start=start)
+    times, current = segment(t, pull_current, rise_start, rise_start + budget_ns * 1e-9)
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
+    return {"fire_ns": (fire - rise_start) * 1e9, "pull_pc": charge * 1e12}

@@ -5,11 +5,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import read, report, transient
 
+# Budget time of the detector's 1 pC pull, by the height of the load step
+RETENTION_STEP = 1e-3
+BUDGET_RETENTION_NS = 150
+BUDGET_ACTIVE_NS = 80
+
 
 def figures():
     wave = read(report.run_folder() / "step.txt")
+    t = wave.real("time")
+    iload = wave.real("iload")
     imd = wave.real("imd") if "imd" in wave else None
-    return transient.step_response(wave.real("time"), wave.real("v(vout)"), wave.real("iload"), imd)
+    figures = transient.step_response(t, wave.real("v(vout)"), iload, imd)
+    budget = BUDGET_RETENTION_NS if iload.max() - iload[0] < RETENTION_STEP else BUDGET_ACTIVE_NS
+    pulse = wave.real("v(xdut.xcore.droop)") if "v(xdut.xcore.droop)" in wave else None
+    pull = wave.real("ipull") if "ipull" in wave else None
+    figures.update(transient.detector_timing(t, iload, pulse, pull, budget))
+    return figures
 
 
 if __name__ == "__main__":

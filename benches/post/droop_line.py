@@ -1,0 +1,26 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from measure import read, report
+
+# The first 40 us settle the start from the operating point
+SETTLED = 40e-6
+
+
+def figures():
+    wave = read(report.run_folder() / "droop_line.txt")
+    t = wave.real("time")
+    after = t >= SETTLED
+    vout = wave.real("v(vout)")[after]
+    return {
+        "droop_peak_v": wave.real("v(xdut.xcore.droop)")[after].max(),
+        "pull_peak_ua": wave.real("ipull")[after].max() * 1e6,
+        "vout_min_v": vout.min(),
+        "vout_max_v": vout.max(),
+    }
+
+
+if __name__ == "__main__":
+    report.main(figures)
