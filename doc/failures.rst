@@ -161,3 +161,23 @@ With MD's excess counted from twice its idle current, MD already passed that
 threshold at ff and 27 C. The mirror into the fold then carried 15 nA at the
 minimum load, MC1 ran at 17 nA, and the loop read a negative phase margin
 there. The threshold is now three times the idle current.
+
+Droop detector firing at idle
+-----------------------------
+The first detector's load was a quarter of the intended current, so MCG's
+sink beat it and D1 sat low. DROOP pulled G at idle and VOUT sat at 1.1 V.
+The load is now sized from its diode's current density, not its width alone.
+
+Droop detector latched in a mismatch sample
+-------------------------------------------
+With the load only 15% above the sink, one of three ss_cold samples fired as
+VOUT came down from the release overshoot and stayed on, pulling 28 uA from
+G until the end of the run. The load is now half again the sink. That costs
+about 10 mV of retention undershoot.
+
+Detector reset that cut the pulse short
+---------------------------------------
+A PMOS from VIN to D1, switched on by the pulse, shortened the overshoot
+that follows firing, but it ended the pulse while VOUT was still low, and S
+had already been restored, so the detector did not fire again. Retention
+undershoot rose from 140 to 155 mV and more. We left it out.

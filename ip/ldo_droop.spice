@@ -17,7 +17,7 @@ XCVB VB VSS cap_cmim w=8u l=8u                    ; 100 fF, holds VB while S is 
 XCC S VOUT cap_cmim w=11.5u l=11.5u               ; 200 fF, restored through MCG in about 0.7 us
 XMCG D1 VB S VSS sg13_lv_nmos w=1u l=1u
 XMSINK S NB VSS VSS sg13_lv_nmos w=2u l=4u        ; 20 nA, the only idle current of the stage
-XMLOAD D1 PL VIN VIN sg13_lv_pmos w=2.3u l=1u     ; 23 nA, fires once MCG carries 15% over its sink
+XMLOAD D1 PL VIN VIN sg13_lv_pmos w=3u l=1u       ; 30 nA, fires once MCG carries half again its sink, which mismatch needs
 
 * second stage, idles with D1 at VIN and no crowbar
 XMIP D2 D1 VIN VIN sg13_lv_pmos w=0.5u l=0.13u    ; strong against MIN, trips early on a falling D1
