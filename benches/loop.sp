@@ -9,7 +9,7 @@ XBIAS VIN VSS IBIAS ENA ENB NB PB VBC2 ldo_bias
 XEA VIN VSS VOUT VREF CA IBIAS NB ADB ENA ENB READY RB ldo_ea
 XFVF VIN VSS VOUT CB GA GB F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB ldo_fvf
 XDYN VIN VSS VOUT F GA NB ENA SU SUB ldo_dynbias
-XRANGE VIN VSS VOUT EN RANGE READY GB GATE_SW ENA ENB ldo_range
+XRANGE VIN VSS VOUT EN RANGE READY GB GATE_SW ENA ENB VSS ldo_range
 XPASS VIN VOUT GB GATE_SW ADB ldo_pass_unit
 CWG GB VSS 30f
 CWV VOUT VSS 60f

@@ -1,4 +1,6 @@
 * ldo_range unit bench
+.include ../ip/ldo_range.spice
+
 .csparam vdd={vdd}
 .param gidle={vdd-0.3}
 
@@ -49,7 +51,11 @@ Rrelease_vout range_pin vout 2G
 * Every node gets 10 TOhm to ground so the operating point converges at ff, 70 C.
 .options rshunt=1e13
 
-X1 vin_block 0 vout_block en range_block ready g gate_sw ena enb ldo_range
+* a droop pulse of 300 ns in retention at 300 us
+Vdroop droop_set 0 PWL(0 0 300u 0 300.02u {vdd} 300.3u {vdd} 300.32u 0)
+Rdroop droop_set droop 1k
+
+X1 vin_block 0 vout_block en range_block ready g gate_sw ena enb droop ldo_range
 Cena ena 0 50f
 Cenb enb 0 50f
 
@@ -67,7 +73,7 @@ XMpass_ac7 vout_ac gate_ac vin vin sg13_lv_pmos w=25u l=0.18u ng=10
 XMpass_ac8 vout_ac gate_ac vin vin sg13_lv_pmos w=25u l=0.18u ng=10
 XMpass_ac9 vout_ac gate_ac vin vin sg13_lv_pmos w=25u l=0.18u ng=10
 Cwire_ac gate_ac 0 180f
-X2 vin 0 vout_ac vin 0 vin g_ac gate_ac ena_ac enb_ac ldo_range
+X2 vin 0 vout_ac vin 0 vin g_ac gate_ac ena_ac enb_ac 0 ldo_range
 Cena_ac ena_ac 0 50f
 Cenb_ac enb_ac 0 50f
 
@@ -78,14 +84,14 @@ Vsense_active_vin vin vin_active 0
 Vsense_active_vout steady vout_active 0
 Rg_active g_steady_set g_active_pin 100Meg
 Vsense_active_g g_active_pin g_active 0
-X3 vin_active 0 vout_active vin 0 vin g_active gate_active ena_active enb_active ldo_range
+X3 vin_active 0 vout_active vin 0 vin g_active gate_active ena_active enb_active 0 ldo_range
 Vsense_retain_vin vin vin_retain 0
 Vsense_retain_vout steady vout_retain 0
 Vsense_retain_range range_retain_pin range_retain 0
 Rrange_retain steady range_retain_pin 10k
 Rg_retain g_steady_set g_retain_pin 100Meg
 Vsense_retain_g g_retain_pin g_retain 0
-X4 vin_retain 0 vout_retain vin range_retain vin g_retain gate_retain ena_retain enb_retain ldo_range
+X4 vin_retain 0 vout_retain vin range_retain vin g_retain gate_retain ena_retain enb_retain 0 ldo_range
 
 .control
 set num_threads=1
@@ -121,6 +127,20 @@ meas tran wake_join when v(x1.join)=0.9*vdd rise=1 from=199u
 meas tran wake_gap find gap when v(x1.join)=0.5*vdd rise=1 from=199u
 let wake_full_drive_us = (wake_join - wake_start) * 1e6
 let wake_gap_mv = wake_gap * 1e3
+let gap_abs = abs(gap)
+meas tran wake_close when gap_abs=0.03 fall=1 from=199u
+meas tran wake_gap_min min gap from=199u to=210u
+let wake_join_ns = (wake_close - wake_start) * 1e9
+let wake_undershoot_mv = -min(wake_gap_min, 0) * 1e3
+
+meas tran droop_start when v(droop)=0.5*vdd rise=1 from=299u
+meas tran droop_close when gap_abs=0.03 fall=1 from=299u
+meas tran droop_join find v(x1.join) at=300.25u
+let droop_join_ns = (droop_close - droop_start) * 1e9
+let droop_active = 0
+if droop_join > 0.9 * vdd
+  let droop_active = 1
+end
 
 meas tran brownout_vout_min min v(vout) from=330u to=360u
 meas tran brownout_release find v(range_block) at=341u
@@ -147,6 +167,10 @@ echo "retention_gate_slew_v_per_us = $&retention_gate_slew_v_per_us"
 echo "retention_gate_off_us = $&retention_gate_off_us"
 echo "wake_full_drive_us = $&wake_full_drive_us"
 echo "wake_gap_mv = $&wake_gap_mv"
+echo "wake_join_ns = $&wake_join_ns"
+echo "wake_undershoot_mv = $&wake_undershoot_mv"
+echo "droop_join_ns = $&droop_join_ns"
+echo "droop_active = $&droop_active"
 echo "brownout_vout_min_v = $&brownout_vout_min_v"
 echo "brownout_flip_vout_v = $&brownout_flip_vout_v"
 echo "brownout_active = $&brownout_active"

@@ -13,7 +13,7 @@ XBIAS VIN VSS IBIAS ENA ENB NB PB VBC2 ldo_bias
 XEA VIN VSS VOUT VREF VCTRL IBIAS NB ADB ENA ENB READY RB ldo_ea
 XFVF VIN VSS VOUT VCTRL G G F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB ldo_fvf
 XDYN VIN VSS VOUT F G NB ENA SU SUB ldo_dynbias
-XRANGE VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB ldo_range
+XRANGE VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB VSS ldo_range
 XPASS VIN VOUT G GATE_SW ADB ldo_pass_unit
 
 * estimated wire load

@@ -1,4 +1,4 @@
-.subckt ldo_range VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB
+.subckt ldo_range VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB DROOP
 
 * enable buffer
 XMenable_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; 50 fF outside plus the reset gates
@@ -25,6 +25,7 @@ XMset_n shift_active RANGE shift_tail VSS sg13_lv_nmos w=0.5u l=0.13u
 XMset_enable shift_tail ENA VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; no set while disabled, so the reset never fights it
 XMclear_n shift_retain range_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMreset shift_retain ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMdroop_reset shift_retain DROOP VSS VSS sg13_lv_nmos w=0.5u l=0.5u  ; a droop wakes the regulator at once, one square of leakage in retention
 
 * retention only with shifted RANGE, READY and EN
 XMnand_n1 retain_bar shift_retain nand_mid1 VSS sg13_lv_nmos w=0.6u l=0.13u  ; drives eight long stack gates
@@ -52,36 +53,41 @@ XMpullup11 pullup11 VSS pullup10 VIN sg13_lv_pmos w=0.15u l=10u
 XMpullup12 pullup_bottom VSS pullup11 VIN sg13_lv_pmos w=0.15u l=10u
 XMpullup_switch GATE_SW retain_bar pullup_bottom VIN sg13_lv_pmos w=0.15u l=0.13u
 
-* current-limited rejoin, together under about 600 nA
-XMrejoin_p1 rejoin_p1 retain GATE_SW VIN sg13_lv_pmos w=0.15u l=10u  ; brings GATE_SW down from VIN
-XMrejoin_p2 rejoin_p2 retain rejoin_p1 VIN sg13_lv_pmos w=0.15u l=10u
-XMrejoin_p3 G retain rejoin_p2 VIN sg13_lv_pmos w=0.15u l=10u
-XMrejoin_n1 rejoin_n1 retain_bar GATE_SW VSS sg13_lv_nmos w=0.15u l=10u  ; finishes the join when G is low
-XMrejoin_n2 rejoin_n2 retain_bar rejoin_n1 VSS sg13_lv_nmos w=0.15u l=10u
-XMrejoin_n3 rejoin_n3 retain_bar rejoin_n2 VSS sg13_lv_nmos w=0.15u l=10u
-XMrejoin_n4 rejoin_n4 retain_bar rejoin_n3 VSS sg13_lv_nmos w=0.15u l=10u
-XMrejoin_n5 rejoin_n5 retain_bar rejoin_n4 VSS sg13_lv_nmos w=0.15u l=10u
-XMrejoin_n6 rejoin_n6 retain_bar rejoin_n5 VSS sg13_lv_nmos w=0.15u l=10u
-XMrejoin_n7 rejoin_n7 retain_bar rejoin_n6 VSS sg13_lv_nmos w=0.15u l=10u
-XMrejoin_n8 G retain_bar rejoin_n7 VSS sg13_lv_nmos w=0.15u l=10u
+* join latch, set while disabled and by the settled pull, cleared in retention
+XMlatch_n latch latch_bar VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XMlatch_p latch latch_bar VIN VIN sg13_lv_pmos w=0.15u l=0.5u
+XMlatch_bar_n latch_bar latch VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XMlatch_bar_p latch_bar latch VIN VIN sg13_lv_pmos w=0.15u l=0.5u
+XMlatch_set latch_bar settled VSS VSS sg13_lv_nmos w=0.3u l=0.5u  ; long devices on the latch, each leaks across VIN in one state
+XMlatch_start latch_bar ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMlatch_clear latch retain VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
-* join timer
-XMtimer1 timer1 retain VIN VIN sg13_lv_pmos w=0.15u l=10u  ; same stack as the rejoin path, so the delay tracks it
-XMtimer2 timer2 retain timer1 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer3 timer3 retain timer2 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer4 timer4 retain timer3 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer5 timer5 retain timer4 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer6 timer6 retain timer5 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer7 timer7 retain timer6 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer8 timer8 retain timer7 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer9 timer9 retain timer8 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer10 timer10 retain timer9 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer11 timer11 retain timer10 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer12 timer retain timer11 VIN sg13_lv_pmos w=0.15u l=10u
-XMtimer_reset timer retain VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCtimer timer VSS cap_cmim w=21u l=21u  ; 0.66 pF, joins about 13 us after wake at ss, 0 C
-XMjoin_bar_n join_bar timer VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMjoin_bar_p join_bar timer VIN VIN sg13_lv_pmos w=0.5u l=0.25u
+* pull while awake and not yet joined
+XMpull_n1 pull retain VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMpull_n2 pull latch VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMpull_p1 pull_top retain VIN VIN sg13_lv_pmos w=0.5u l=0.25u
+XMpull_p2 pull latch pull_top VIN sg13_lv_pmos w=0.5u l=0.25u
+XMpull_bar_n pull_bar pull VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMpull_bar_p pull_bar pull VIN VIN sg13_lv_pmos w=1u l=0.25u
+
+* GATE_SW pulled toward G, stopping at G's level
+* The reference diode hangs from G, so the pull device sees GATE_SW against G and not against a fixed level.
+XMstop_ref stop_ref stop_ref G VIN sg13_lv_pmos w=1u l=0.5u
+XMstop_sink stop_ref pull VSS VSS sg13_lv_nmos w=0.15u l=10u  ; under 1 uA from G for a few hundred ns
+XMstop_park stop_ref pull VIN VIN sg13_lv_pmos w=0.15u l=0.25u
+XMpull_gate pull_mid stop_ref GATE_SW VIN sg13_lv_pmos w=4u l=0.5u  ; four diodes, so the pull fades within tens of mV of G
+XMpull_sink pull_mid pull VSS VSS sg13_lv_nmos w=0.3u l=1.5u  ; about 10 uA at ss
+XMpull_park pull_mid pull_bar VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* settled once the pull device can no longer feed the sink
+XMsettled_n settled pull_mid VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMsettled_p1 settled_top pull_bar VIN VIN sg13_lv_pmos w=0.15u l=0.13u
+XMsettled_p2 settled stop_ref settled_top VIN sg13_lv_pmos w=0.15u l=4u  ; opens with the pull device, slower than pull_mid rises
+XMsettled_park settled pull_bar VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* switch drive
+XMjoin_bar_n join_bar latch VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMjoin_bar_p join_bar latch VIN VIN sg13_lv_pmos w=0.5u l=0.25u
 XMjoin_n join join_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMjoin_p join join_bar VIN VIN sg13_lv_pmos w=1u l=0.25u
 
