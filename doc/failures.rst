@@ -161,3 +161,13 @@ With MD's excess counted from twice its idle current, MD already passed that
 threshold at ff and 27 C. The mirror into the fold then carried 15 nA at the
 minimum load, MC1 ran at 17 nA, and the loop read a negative phase margin
 there. The threshold is now three times the idle current.
+
+Wake join that closed at once
+-----------------------------
+The first fast join set its latch the moment the pull started. The settled
+detector was released together with the pull, while the pull device's gate
+still had to fall from VIN before it conducted, so the detector read the
+empty pull node as settled and the switch closed with GATE_SW 260 mV above G.
+The detector's pull-up now goes through a PMOS on the pull device's gate
+line, so it opens only with the pull device.
+
