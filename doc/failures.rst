@@ -192,3 +192,13 @@ A PMOS from VIN to D1, switched on by the pulse, shortened the overshoot
 that follows firing, but it ended the pulse while VOUT was still low, and S
 had already been restored, so the detector did not fire again. Retention
 undershoot rose from 140 to 155 mV and more. We left it out.
+
+Wake join that closed at once
+-----------------------------
+The first fast join set its latch the moment the pull started. The settled
+detector was released together with the pull, while the pull device's gate
+still had to fall from VIN before it conducted, so the detector read the
+empty pull node as settled and the switch closed with GATE_SW 260 mV above G.
+The detector's pull-up now goes through a PMOS on the pull device's gate
+line, so it opens only with the pull device.
+

@@ -15,7 +15,7 @@ XEA VIN VSS VOUT VREF VCTRL IBIAS NB ADB ENA ENB READY RB ldo_ea
 XFVF VIN VSS VOUT VCTRL G G F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB ldo_fvf
 XDYN VIN VSS VOUT F G NB ENA SU SUB ldo_dynbias
 XDROOP VIN VSS VOUT G NB DROOP ldo_droop
-XRANGE VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB ldo_range
+XRANGE VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB DROOP ldo_range
 XPASS VIN VOUT G GATE_SW ADB ldo_pass_unit
 
 * estimated wire load
