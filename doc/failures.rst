@@ -161,3 +161,24 @@ With MD's excess counted from twice its idle current, MD already passed that
 threshold at ff and 27 C. The mirror into the fold then carried 15 nA at the
 minimum load, MC1 ran at 17 nA, and the loop read a negative phase margin
 there. The threshold is now three times the idle current.
+
+Start-up preset at VREF missed the corners
+------------------------------------------
+With VE preset at VREF and the EA a unity follower until READY, the NMOS
+follower's VGS and MC1's VSG differed by about 100 mV at ss. After READY the
+1 to 2 nA tail moved VE at a fraction of a mV/us, and VOUT reached 2% of its
+settled value 1029 us after enable at ss_cold. Until READY the EA now closes
+through a replica of the follower and MC1, with a 25 nA boost on its tail.
+VE lands within a few mV of its settled value at READY, and the same case
+takes 319 us.
+
+Time step collapse at the READY latch, still open
+-------------------------------------------------
+With the replica preset, 25 of the 30 mismatch samples at ss_cold stop with
+"timestep too small" at node VREF, against 10 before. In sample 1 it happens
+while RB falls and READY is still low, so neither the boost tail nor the
+input switch has moved yet. More capacitance on the EA's inverting input,
+on its tail, on VE and on the replica nodes did not move it, and driving the
+input switches from a local inverter of READY instead of RB only moved it to
+the READY edge. A stiff VREF, as a diagnostic, stopped at the enable edge
+instead. We have not found the cause.
