@@ -181,4 +181,10 @@ input switch has moved yet. More capacitance on the EA's inverting input,
 on its tail, on VE and on the replica nodes did not move it, and driving the
 input switches from a local inverter of READY instead of RB only moved it to
 the READY edge. A stiff VREF, as a diagnostic, stopped at the enable edge
-instead. We have not found the cause.
+instead. An RC of 1 MOhm and 100 fF between VREF and the input gate let
+sample 1 pass the RB edge but not the READY edge, and 26 of 30 samples still
+stopped. With the input gate behind that RC and the VE preset switch removed,
+so that nothing but the filter resistor touched VREF, the run still stopped
+at the enable edge naming VREF. So VREF is only the node ngspice names, and
+the stiff event lies elsewhere, on the latch and enable edges. We have not
+found the cause, and the filter is not kept.
