@@ -202,3 +202,30 @@ empty pull node as settled and the switch closed with GATE_SW 260 mV above G.
 The detector's pull-up now goes through a PMOS on the pull device's gate
 line, so it opens only with the pull device.
 
+
+Start-up preset at VREF missed the corners
+------------------------------------------
+With VE preset at VREF and the EA a unity follower until READY, the NMOS
+follower's VGS and MC1's VSG differed by about 100 mV at ss. After READY the
+1 to 2 nA tail moved VE at a fraction of a mV/us, and VOUT reached 2% of its
+settled value 1029 us after enable at ss_cold. Until READY the EA now closes
+through a replica of the follower and MC1, with a 25 nA boost on its tail.
+VE lands within a few mV of its settled value at READY, and the same case
+takes 319 us.
+
+Time step collapse at the READY latch, still open
+-------------------------------------------------
+With the replica preset, 25 of the 30 mismatch samples at ss_cold stop with
+"timestep too small" at node VREF, against 10 before. In sample 1 it happens
+while RB falls and READY is still low, so neither the boost tail nor the
+input switch has moved yet. More capacitance on the EA's inverting input,
+on its tail, on VE and on the replica nodes did not move it, and driving the
+input switches from a local inverter of READY instead of RB only moved it to
+the READY edge. A stiff VREF, as a diagnostic, stopped at the enable edge
+instead. An RC of 1 MOhm and 100 fF between VREF and the input gate let
+sample 1 pass the RB edge but not the READY edge, and 26 of 30 samples still
+stopped. With the input gate behind that RC and the VE preset switch removed,
+so that nothing but the filter resistor touched VREF, the run still stopped
+at the enable edge naming VREF. So VREF is only the node ngspice names, and
+the stiff event lies elsewhere, on the latch and enable edges. We have not
+found the cause, and the filter is not kept.
