@@ -268,9 +268,12 @@ def detector_timing(t, iload, pulse, pull_current, budget_ns):
     start = np.searchsorted(t, rise_start)
     idle = pulse[start]
     peak = pulse[start:np.searchsorted(t, fall_start)].max()
-    if not peak > idle + 0.1:
-        raise MeasureError(f"the detector does not fire (pulse from {idle:.6g} V to at most {peak:.6g} V)")
-    _, fire = first_reach(t, pulse, 0.5 * (idle + peak), rising=True, start=start)
     times, current = segment(t, pull_current, rise_start, rise_start + budget_ns * 1e-9)
     charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
-    return {"fire_ns": (fire - rise_start) * 1e9, "pull_pc": charge * 1e12}
+    figures = {"droop_fired": 0, "pull_pc": charge * 1e12}
+
+    # A detector that stays quiet has no firing time, and the step's own figures still stand.
+    if peak > idle + 0.1:
+        _, fire = first_reach(t, pulse, 0.5 * (idle + peak), rising=True, start=start)
+        figures.update(droop_fired=1, fire_ns=(fire - rise_start) * 1e9)
+    return figures

@@ -43,9 +43,13 @@ def test_falling_pulse_edge_is_not_the_firing():
     assert detector_timing(TIME, ILOAD, late, PULL, 120)["fire_ns"] == pytest.approx(210, abs=0.5)
 
 
-def test_quiet_detector_fails():
-    with pytest.raises(MeasureError):
-        detector_timing(TIME, ILOAD, np.zeros_like(TIME), PULL, 120)
+def test_quiet_detector_reports_no_firing():
+    figures = detector_timing(TIME, ILOAD, np.zeros_like(TIME), np.zeros_like(TIME), 120)
+    assert figures == {"droop_fired": 0, "pull_pc": 0}
+
+
+def test_firing_detector_says_so():
+    assert detector_timing(TIME, ILOAD, PULSE, PULL, 120)["droop_fired"] == 1
 
 
 def test_missing_pulse_fails():
