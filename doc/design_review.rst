@@ -144,6 +144,101 @@ Second review
        analog with the idle, load_reg and step benches.
      - pending list (``layout``, ``extracted_rows``)
 
+Third review: the first circuit at the corners
+----------------------------------------------
+
+The first whole regulator was simulated at every corner before this round.
+M1 to M6 are the faults it showed, and R11 to R14 are the findings of a
+reviewer who read the specification, the revised architecture and those
+figures, and worked the cases by hand. Figures are schematic, from the run
+named in the README's results table unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Start-up took 1035 us at ss and 0 C and 799 us at ss and 70 C to
+       reach 2% of the settled VOUT. The old bench took a VOUT that was still
+       drifting as final and called the row met.
+     - serious
+     - The start-up bench runs 1.5 ms and refuses a VOUT that still moves.
+       Until READY the EA closes its loop through a replica of the VCTRL
+       path with a 25 nA tail boost (see R13).
+     - ``startup.settle_us`` (row startup), tests of the measurement on a
+       drifting and an overshooting start-up
+   * - M2
+     - Retention undershoot 235 to 247 mV, active 297 mV at tt. MD gives
+       microamps only after 150 mV of droop.
+     - serious
+     - Droop detector ldo_droop pulling G directly, and waking the range
+       block.
+     - ``step.undershoot_mv`` (rows undershoot_active and
+       undershoot_retention), ``step.fire_ns``
+   * - M3
+     - A wake during a 500 uA to 5 mA ramp dropped VOUT to 0.36 V at ss, and
+       the level shifter could fall back to retention.
+     - serious
+     - GATE_SW is pulled to G by about 10 uA and stopped at its level. RANGE
+       falling and DROOP both start the join, and DROOP clears the shifter.
+     - wake bench (rows wake_join, wake_ramp_dip, wake_ramp_settled)
+   * - M4
+     - Phase margin 39.1 degrees at ff_room in retention at the minimum load
+       and 40.1 degrees at ff_hot in the active range at full load. No
+       operating point at ss_cold active and ss_hot retention at high load.
+     - serious
+     - Not fixed yet.
+     - ``loop.pm_deg`` (row phase_margin), pending list
+   * - M5
+     - Timestep collapse named at node VREF at the start-up release stopped
+       10 to 12 of 30 mismatch samples.
+     - serious
+     - Not fixed yet. The stiff event sits on the READY latch and the enable
+       edges, and VREF is only the node ngspice names.
+     - mc bench (rows mismatch_vout and mc_idle), pending list
+   * - M6
+     - After a 5 mA release VOUT overshoots 155 to 287 mV and sags below the
+       window some 60 us later. A second step 50 us after the release dips
+       more than the first.
+     - serious
+     - Not fixed yet. Gated as rows of our own.
+     - regulator bench (rows dip_step_after_release and the sag rows)
+   * - R11
+     - The detector's first budget (fire 50 ns after a 60 mV droop) misses
+       the retention row, since the unhelped droop is 5e12 t^2 V.
+     - serious
+     - Budget counted from the ramp's start: pull by 100 ns in retention and
+       40 ns in the active range.
+     - ``step.fire_ns`` at every corner (rows droop_fire_retention and
+       droop_fire_active)
+   * - R12
+     - An inverter held at its trip point draws several hundred nA at tt and
+       1.32 V.
+     - serious
+     - A common-gate first stage whose idle current is a 20 nA sink from
+       NB, a fixed share of IBIAS. Its firing current comes from the coupled
+       droop.
+     - idle bench at 1.08 and 1.32 V (row iq_idle), each mismatch sample's
+       idle current (row mc_idle), the supply-step bench (row
+       droop_quiet_on_supply_steps)
+   * - R13
+     - The replica preset alone leaves VE moving at the 1 to 2 nA tail, 250
+       to 570 us for 100 mV.
+     - serious
+     - A 25 nA boost on the EA tail until READY, switched off by SU.
+     - start-up bench against the settled value, both loads, every corner
+       (row startup)
+   * - R14
+     - A wake that joins in 1 us is about three times too slow.
+     - serious
+     - Join by a 10 uA pull, started by RANGE and by DROOP.
+     - wake bench at every corner (row wake_join)
+
 Brown-out case (R9)
 -------------------
 
