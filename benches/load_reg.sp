@@ -2,10 +2,11 @@ farthing-rail load regulation: steady points from the minimum to the full load o
 
 .include fixture.spice
 .include dut.spice
-.include operating.spice
 
 .param full={5m - 4.5m*retention}
-VEN en_source 0 {vdd}
+* The regulator starts from EN and settles for 400 us before the first point, because DC
+* Newton does not find the enabled operating point at every corner.
+VEN en_source 0 pwl(0 0 5u 0 5.1u {vdd})
 REN en_source en 10k
 BRANGE range_source 0 V={retention}*v(vout)
 RRANGE range_source range 10k
@@ -14,12 +15,14 @@ RRANGE range_source range 10k
 * for 60 us, so that every point starts from the settled one before it.
 .param d1={0.002*(full - iload_min)} d2={0.01*(full - iload_min)} d3={0.03*(full - iload_min)}
 .param d4={0.1*(full - iload_min)} d5={0.3*(full - iload_min)} d6={0.6*(full - iload_min)} d7={full - iload_min}
-ILOAD vout 0 pwl(0 {iload_min} 80u {iload_min} 100u {iload_min+d1} 160u {iload_min+d1} 
-+ 180u {iload_min+d2} 240u {iload_min+d2} 260u {iload_min+d3} 320u {iload_min+d3} 
-+ 340u {iload_min+d4} 400u {iload_min+d4} 420u {iload_min+d5} 480u {iload_min+d5} 
-+ 500u {iload_min+d6} 560u {iload_min+d6} 580u {iload_min+d7} 640u {iload_min+d7})
-VPHASE phase 0 pwl(0 0 80u 0 80.01u 1 160u 1 160.01u 2 240u 2 240.01u 3 320u 3 320.01u 4 
-+ 400u 4 400.01u 5 480u 5 480.01u 6 560u 6 560.01u 7)
+* The minimum load is a resistor, since a current sink would pull the disabled output below ground.
+RLOAD vout 0 {0.9/iload_min}
+ILOAD vout 0 pwl(0 0 480u 0 500u {d1} 560u {d1} 
++ 580u {d2} 640u {d2} 660u {d3} 720u {d3} 
++ 740u {d4} 800u {d4} 820u {d5} 880u {d5} 
++ 900u {d6} 960u {d6} 980u {d7} 1040u {d7})
+VPHASE phase 0 pwl(0 0 480u 0 480.01u 1 560u 1 560.01u 2 640u 2 640.01u 3 720u 3 720.01u 4 
++ 800u 4 800.01u 5 880u 5 880.01u 6 960u 6 960.01u 7)
 RPHASE phase 0 1meg
 
 .control
@@ -27,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xcore.xea.ve) v(xdut.xcore.xea.tail) v(phase)
-tran 0.5u 640u
+tran 0.5u 1040u
 let ve = v(xdut.xcore.xea.ve)
 let tail = v(xdut.xcore.xea.tail)
 let phase = v(phase)

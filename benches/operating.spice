@@ -6,5 +6,6 @@
 .nodeset v(xdut.xcore.xrange.shift_retain)={retention*vdd} v(xdut.xcore.xrange.shift_active)={vdd-retention*vdd}
 .nodeset v(xdut.xcore.xrange.retain)={retention*vdd} v(xdut.xcore.xrange.retain_bar)={vdd-retention*vdd}
 .nodeset v(xdut.xcore.xrange.join)={vdd-retention*vdd} v(xdut.xcore.xrange.join_bar)={retention*vdd}
-.nodeset v(xdut.xcore.xrange.latch)={vdd-retention*vdd} v(xdut.gate_sw)={retention*vdd+(1-retention)*(vdd-0.2)}
+.nodeset v(xdut.xcore.xrange.latch)={vdd-retention*vdd} v(xdut.xcore.xrange.latch_bar)={retention*vdd} v(xdut.gate_sw)={retention*vdd+(1-retention)*(vdd-0.2)}
+.nodeset v(xdut.xcore.xrange.pull)=0 v(xdut.xcore.xrange.pull_bar)={vdd} v(xdut.xcore.xrange.pull_mid)=0 v(xdut.xcore.xrange.settled)=0 v(xdut.xcore.xrange.stop_ref)={vdd}
 .nodeset v(xdut.xcore.xdyn.xd)=0 v(xdut.xcore.xdyn.xdb)={vdd} v(xdut.xcore.xfvf.xs)=0 v(xdut.xcore.xfvf.pr)={vdd}
