@@ -229,3 +229,26 @@ so that nothing but the filter resistor touched VREF, the run still stopped
 at the enable edge naming VREF. So VREF is only the node ngspice names, and
 the stiff event lies elsewhere, on the latch and enable edges. We have not
 found the cause, and the filter is not kept.
+
+Enabled operating point lost with the new join latch
+----------------------------------------------------
+Once the range block's join latch and pull went in, DC Newton no longer
+found the enabled operating point at ss and 0 C in the active range, and
+ngspice's transient fallback started VOUT at 0.29 V. The step bench then read
+no figure and the load-regulation bench read 220 mV. Hints for the latch, the
+pull nodes and the detector's stages did not help, and neither did a 200 us
+fallback transient with 1 us steps. The step and load-regulation benches now
+start from EN, with a resistor as the minimum load, and settle for 400 us
+before their first event, so they no longer depend on a DC solution of the
+enabled regulator. The loop bench still needs one.
+
+Time step collapse at node VREF after the merge
+-----------------------------------------------
+With the replica preset, the droop detector and the new range block
+together, the collapse named at node VREF stops start-up runs at ss and 0 C
+at both loads, the full-load start-up at ss and 70 C, and the start-up with
+RANGE pulled up at three corners. Removing the switches that hold VE at VREF
+while disabled let three of four such runs at ss finish, but not the
+minimum-load start-up at ss and 0 C, so VREF, now joined only to the EA's
+input gate, is just the node ngspice names. The stiff event sits on the READY
+latch, the EA's tail boost or the enable edges. It is not fixed yet.
