@@ -2,7 +2,7 @@
 
 farthing-rail is an output-capacitor-free, nanoamp-quiescent LDO hard macro on IHP SG13G2. It supplies a microcontroller's always-on domain at 0.9 V from a 1.08 to 1.32 V rail over 0 to 70 C, and its main figure is the ground current at idle, at most 300 nA. The domain's 50 pF of cap_cmim decoupling is the only output capacitance. RANGE selects the active range (5 mA, all ten pass segments) or the retention range (500 uA, one segment).
 
-The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of the pass device raises the FVF's bias in proportion to load, and a dynamic-bias PMOS (MD), whose gate is coupled to VOUT through cap_cmim, turns an output droop into extra pull-down on the pass gate. A slow five-transistor error amplifier trims the DC level through a source follower that sets MC1's gate.
+The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of the pass device raises the FVF's bias in proportion to load, and a dynamic-bias PMOS (MD), whose gate is coupled to VOUT through cap_cmim, turns an output droop into extra pull-down on the pass gate. A slow five-transistor error amplifier trims the DC level through a source follower that sets MC1's gate. A droop detector (ldo_droop) couples VOUT onto a common-gate stage that idles at a 20 nA share of the bias, and its pulse pulls G down and wakes the nine switched segments within tens of nanoseconds. Until READY the error amplifier closes its loop through a replica of the VCTRL path with a boosted tail, so VE is preset where VOUT will sit at every corner. On a wake, GATE_SW is pulled to G by about 10 uA and stopped at its level.
 
 ```
             VIN ────────────┬───────────────┬──────────────────────────┐
@@ -33,24 +33,37 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), from the run `signoff run signoff/ldo.toml` of this revision, which ended `SIGNOFF OPEN`. Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason.
+All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on this revision, which ends `SIGNOFF OPEN`. Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. "No figure" means that ngspice stopped before the run ended, mostly on the time step collapse named at node VREF (see `doc/failures.rst`).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Quiescent current, 100 nA load (iq_idle) | at most 300 nA | 80.1 nA | tt, 1.32 V, active | met |
-| VOUT window, minimum to full load (vout_window) | at most 35 mV | 34.1 mV | tt, retention | met |
-| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 297 mV | tt | met |
-| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 247 mV | tt | missed, pending |
-| Loop phase margin (phase_margin) | at least 45 deg | 39.1 deg | ff_room, retention, full load | missed, pending (no figure at two runs) |
-| Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.884 V over 20 samples | ss_cold | 10 samples stop in ngspice, pending |
-| Start-up to 2% of final VOUT (startup) | at most 300 us | 260 us | ss_hot, minimum load | met |
-| Whole regulator, typical (function_typ) | at most 35 mV | 25.9 mV | tt | met |
-| Whole regulator, every corner (function) | at most 35 mV | 112 mV | ss_cold, end of enable | missed, pending |
+| Quiescent current, 100 nA load (iq_idle) | at most 300 nA | 110 nA | tt, 1.32 V | met |
+| VOUT window, minimum to full load (vout_window) | at most 35 mV | 32.8 mV at seven runs | tt, retention | no figure at ss_cold, ss_hot and ff_room in retention, pending |
+| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 218 mV | ss_cold | met |
+| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 151 mV (117 to 151) | ff_room | missed, pending |
+| Loop phase margin (phase_margin) | at least 45 deg | 35.7 deg | ff_room, retention, minimum load | missed, no figure at ss_cold active, pending |
+| Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.888 V over 8 samples | ss_cold | 22 samples stop, pending |
+| Start-up to 2% of the settled VOUT (startup) | at most 300 us | 426 us | tt, minimum load | missed, no figure at three runs, pending |
+| Whole regulator, typical (function_typ) | at most 35 mV | no figure | tt | run stops, pending |
+| Whole regulator, every corner (function) | at most 35 mV | 31.0 mV at ff_room | | four corners stop, pending |
 | Model against transistors (model_undershoot) | at most 20 % | no model yet | | pending |
-| Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +5.9 dB | ss_cold | missed, gates nothing |
-| Quiescent current, stretch (iq_stretch) | at most 150 nA | 80.1 nA | tt | met |
+| Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.34 dB | | missed, gates nothing |
+| Quiescent current, stretch (iq_stretch) | at most 150 nA | 110 nA | tt | met |
 
-Other figures of the same run at tt: the least phase margin at the VCTRL probe is 79.4 degrees, the EA's headroom at full load is at least 102 mV, the wake dip at 500 uA is 69 mV, and entering retention at 500 uA dips VOUT by 114 mV. Output noise from .noise at the minimum load is 117 uVrms from 10 Hz to 100 kHz (`signoff sim signoff/ldo.toml noise --corner tt`, schematic), a bench that no row uses, so the full run leaves it out.
+Rows of our own, from the same run:
+
+| Row | Limit | Worst figure | Status |
+|---|---|---|---|
+| Droop detector firing, retention (droop_fire_retention) | at most 100 ns | 172 ns at ff_hot | missed, pending |
+| Droop detector firing, active (droop_fire_active) | at most 40 ns | 55.8 ns at ff_hot | missed, pending |
+| Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 4.4 uV | met |
+| Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 19.4 ns at tt | no figure at three corners, pending |
+| Wake during a ramp, dip (wake_ramp_dip) | at most 300 mV | 80 mV at tt | no figure at three corners, pending |
+| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 232 nA over 8 samples | 22 samples stop, pending |
+
+The other own rows (start-up with RANGE pulled up, every phase's dip in the regulator sequence, the second step after a release) are listed in `signoff/ldo.toml`, and those not met stand in `signoff/pending` with their figures.
+
+Other figures of the same run: the detector pulls 0.8 to 1.5 pC from G by 80 ns in the active range, and the range block joins the nine segments 15 to 19 ns after RANGE falls. Output noise from .noise at the minimum load was 117 uVrms from 10 Hz to 100 kHz before the detector went in (`signoff sim signoff/ldo.toml noise --corner tt`, schematic), a bench that no row uses, so the full run leaves it out.
 
 ## Using it
 
@@ -63,7 +76,7 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 | `bash .ci/run` | installs numpy and pytest into a venv under `build/`, then runs `make test`: the measurement and netlist tests, then `signoff run signoff/ldo.toml` over every corner, and prints `signoff/pending` (about 10 minutes on 8 cores) |
 | `make typ` | the whole regulator at the typical corner: start-up, load steps, .ac loop gain (Tian's double injection at G and VCTRL), .noise and the whole-regulator sequence |
 
-`make typ` and the other simulation targets exit non-zero while a row they run is missed, which is the case for the retention undershoot today. Other targets are `make corners RANGE=active` (or `RANGE=retention`), `make mc VIN=1.08` (the fixed-seed 30-sample mismatch set at ss, 0 C) and `make pass-sweep` (the pass device's leakage and drive sweep).
+`make typ` and the other simulation targets exit non-zero while a row they run is missed. Other targets are `make corners RANGE=active` (or `RANGE=retention`), `make mc VIN=1.08` (the fixed-seed 30-sample mismatch set at ss, 0 C) and `make pass-sweep` (the pass device's leakage and drive sweep).
 
 ## Layout of the project
 
