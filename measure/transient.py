@@ -35,13 +35,17 @@ def segment(t, y, start, end):
     return times, values
 
 
+def integral(t, y, start, end):
+    """Integral of y over [start, end] by trapezoids."""
+    times, values = segment(t, y, start, end)
+    return np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+
+
 def average(t, y, start, end):
     """Time-weighted mean of y over [start, end] by trapezoids."""
     if not end > start:
         raise MeasureError(f"empty averaging window at {start * 1e6:.6g} us")
-    times, values = segment(t, y, start, end)
-    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
-    return area / (end - start)
+    return integral(t, y, start, end) / (end - start)
 
 
 def first_reach(t, y, level, rising, start=0):
@@ -268,8 +272,7 @@ def detector_timing(t, iload, pulse, pull_current, budget_ns):
     start = np.searchsorted(t, rise_start)
     idle = pulse[start]
     peak = pulse[start:np.searchsorted(t, fall_start)].max()
-    times, current = segment(t, pull_current, rise_start, rise_start + budget_ns * 1e-9)
-    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
+    charge = integral(t, pull_current, rise_start, rise_start + budget_ns * 1e-9)
     figures = {"droop_fired": 0, "pull_pc": charge * 1e12}
 
     # A detector that stays quiet has no firing time, and the step's own figures still stand.

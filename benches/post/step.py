@@ -19,9 +19,8 @@ def figures():
     figures = transient.step_response(t, wave.real("v(vout)"), iload, imd)
     budget = BUDGET_RETENTION_NS if iload.max() - iload[0] < RETENTION_STEP else BUDGET_ACTIVE_NS
     if "v(xdut.xcore.droop)" in wave or "ipull" in wave:
-        pulse = wave.real("v(xdut.xcore.droop)") if "v(xdut.xcore.droop)" in wave else None
-        pull = wave.real("ipull") if "ipull" in wave else None
-        figures.update(transient.detector_timing(t, iload, pulse, pull, budget))
+        figures.update(transient.detector_timing(
+            t, iload, wave.real("v(xdut.xcore.droop)"), wave.real("ipull"), budget))
     return figures
 
 

@@ -36,8 +36,7 @@ def wake_figures(t, vout, range_pin, gap, phase, number, name):
     _, after = transient.segment(t, vout, edge, end)
     _, tail = transient.segment(t, vout, end - TAIL, end)
     inside = np.abs(vout - transient.VOUT_TARGET) <= transient.VOUT_BAND
-    times, outside = transient.segment(t, (~inside).astype(float), edge, end)
-    outside_time = np.sum(0.5 * (outside[1:] + outside[:-1]) * np.diff(times))
+    outside_time = transient.integral(t, (~inside).astype(float), edge, end)
     return {
         f"{name}_dip_mv": (level - after.min()) * 1e3,
         f"{name}_overshoot_mv": (after.max() - level) * 1e3,
