@@ -30,7 +30,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xcore.xea.ve) v(xdut.xcore.xea.tail) v(phase)
-tran 0.5u 1040u
+* Steps are capped, since ngspice restarts the kit's OSDI transistors from a rejected
+* step's last iterate, and one large failed step can then fail all the way down.
+tran 0.5u 1040u 0 100n
 let ve = v(xdut.xcore.xea.ve)
 let tail = v(xdut.xcore.xea.tail)
 let phase = v(phase)

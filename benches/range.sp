@@ -55,7 +55,7 @@ Rrelease_vout range_pin vout 2G
 Vdroop droop_set 0 PWL(0 0 300u 0 300.02u {vdd} 300.3u {vdd} 300.32u 0)
 Rdroop droop_set droop 1k
 
-X1 vin_block 0 vout_block en range_block ready g gate_sw ena enb droop ldo_range
+X1 vin_block 0 vout_block en range_block ready g gate_sw ena enb droop vout_block ldo_range
 Cena ena 0 50f
 Cenb enb 0 50f
 
@@ -73,7 +73,7 @@ XMpass_ac7 vout_ac gate_ac vin vin sg13_lv_pmos w=25u l=0.18u ng=10
 XMpass_ac8 vout_ac gate_ac vin vin sg13_lv_pmos w=25u l=0.18u ng=10
 XMpass_ac9 vout_ac gate_ac vin vin sg13_lv_pmos w=25u l=0.18u ng=10
 Cwire_ac gate_ac 0 180f
-X2 vin 0 vout_ac vin 0 vin g_ac gate_ac ena_ac enb_ac 0 ldo_range
+X2 vin 0 vout_ac vin 0 vin g_ac gate_ac ena_ac enb_ac 0 vout_ac ldo_range
 Cena_ac ena_ac 0 50f
 Cenb_ac enb_ac 0 50f
 
@@ -84,14 +84,14 @@ Vsense_active_vin vin vin_active 0
 Vsense_active_vout steady vout_active 0
 Rg_active g_steady_set g_active_pin 100Meg
 Vsense_active_g g_active_pin g_active 0
-X3 vin_active 0 vout_active vin 0 vin g_active gate_active ena_active enb_active 0 ldo_range
+X3 vin_active 0 vout_active vin 0 vin g_active gate_active ena_active enb_active 0 vout_active ldo_range
 Vsense_retain_vin vin vin_retain 0
 Vsense_retain_vout steady vout_retain 0
 Vsense_retain_range range_retain_pin range_retain 0
 Rrange_retain steady range_retain_pin 10k
 Rg_retain g_steady_set g_retain_pin 100Meg
 Vsense_retain_g g_retain_pin g_retain 0
-X4 vin_retain 0 vout_retain vin range_retain vin g_retain gate_retain ena_retain enb_retain 0 ldo_range
+X4 vin_retain 0 vout_retain vin range_retain vin g_retain gate_retain ena_retain enb_retain 0 vout_retain ldo_range
 
 .control
 set num_threads=1

@@ -12,7 +12,8 @@ RPHASE phase 0 1meg
 
 VEN en_source 0 pwl(0 0 5u 0 5.1u {vdd})
 REN en_source en 10k
-VRQ request 0 pwl(0 0 320u 0 320.1u 1 740u 1 740.1u 0 800u 0 800.1u 1 900u 1 900.1u 0)
+* RANGE is released and asked again at 600 and 620 us, since a droop holds the active range until then.
+VRQ request 0 pwl(0 0 320u 0 320.1u 1 600u 1 600.1u 0 620u 0 620.1u 1 740u 1 740.1u 0 800u 0 800.1u 1 900u 1 900.1u 0)
 RRQ request 0 1meg
 BRANGE range_source 0 V=v(vout)*v(request)
 RRANGE range_source range 10k
@@ -27,7 +28,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(phase)
-tran 0.1u 1250u
+* Steps are capped, since ngspice restarts the kit's OSDI transistors from a rejected
+* step's last iterate, and one large failed step can then fail all the way down.
+tran 0.1u 1250u 0 50n
 let phase = v(phase)
 wrdata regulator.txt v(vout) phase
 .endc

@@ -13,7 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(en)
-tran 0.2u 1500u
+* Steps are capped, since ngspice restarts the kit's OSDI transistors from a rejected
+* step's last iterate, and one large failed step can then fail all the way down.
+tran 0.2u 1500u 0 100n
 wrdata startup.txt v(vout) v(en)
 .endc
 .end

@@ -52,4 +52,17 @@ XMPP VE ENA VREF VIN sg13_lv_pmos w=0.3u l=1u
 XMCOFF VCTRL ENB COFF VSS sg13_lv_nmos w=1u l=1u
 XMCOFF2 COFF ENB VSS VSS sg13_lv_nmos w=1u l=1u
 
+* estimated wire load, 5 fF a local node
+CWX1 X1 VSS 5f
+CWTAIL TAIL VSS 5f
+CWTAILN TAILN VSS 5f
+CWTAILB TAILB VSS 5f
+CWSNKN SNKN VSS 5f
+CWVCR VCR VSS 5f
+CWRSN RSN VSS 5f
+CWRSK RSK VSS 5f
+CWRS RS VSS 5f
+CWRSP RSP VSS 5f
+CWCOFF COFF VSS 5f
+
 .ends

@@ -1,6 +1,6 @@
 * farthing-rail flipped-voltage-follower core with start-up and release
 
-.subckt ldo_fvf VIN VSS VOUT VCTRL G GM F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB
+.subckt ldo_fvf VIN VSS VOUT VCTRL G GM F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB DET
 
 * common gate and fold
 XMC1 F VCTRL VOUT VOUT sg13_lv_pmos w=10u l=1u    ; VSG near 0.18 V at 5 nA
@@ -40,6 +40,13 @@ XMSE DET SU DETN VSS sg13_lv_nmos w=0.3u l=0.13u
 XMSN DETN NB VSS VSS sg13_lv_nmos w=0.15u l=8u    ; trips near 100 mV below the target, so the loop takes over before VOUT arrives
 XMDCL DET ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
+* VOUT good once READY, when only a weak sink is left on DET
+* MC1 idles near 2.5 nA, where the start-up sink leaves DET at its trip point, so the range block reads DET against this sink alone.
+XMGN1 DET NB GN1 VSS sg13_lv_nmos w=0.15u l=10u  ; four in series, about 0.5 nA, so DET falls some 70 mV below the target
+XMGN2 GN1 NB GN2 VSS sg13_lv_nmos w=0.15u l=10u
+XMGN3 GN2 NB GN3 VSS sg13_lv_nmos w=0.15u l=10u
+XMGN4 GN3 NB VSS VSS sg13_lv_nmos w=0.15u l=10u
+
 * READY latch, reset while disabled
 XMRST RB ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 XMKEEP RB READY VIN VIN sg13_lv_pmos w=0.15u l=10u ; weak keeper, DET overpowers it
@@ -63,6 +70,20 @@ CWRB RB VSS 20f
 CWRDY READY VSS 20f
 CWSU SU VSS 20f
 CWSUB SUB VSS 20f
-CWDET DET VSS 2f
+CWDET DET VSS 5f
+
+* 5 fF a local node
+CWPA PA VSS 5f
+CWXS XS VSS 5f
+CWPR PR VSS 5f
+CWPDS PDS VSS 5f
+CWPDN PDN VSS 5f
+CWDETN DETN VSS 5f
+CWHOLDN HOLDN VSS 5f
+CWREADYP READYP VSS 5f
+CWSUP SUP VSS 5f
+CWGN1 GN1 VSS 5f
+CWGN2 GN2 VSS 5f
+CWGN3 GN3 VSS 5f
 
 .ends

@@ -1,4 +1,4 @@
-.subckt ldo_range VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB DROOP
+.subckt ldo_range VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB DROOP GOOD
 
 * enable buffer
 XMenable_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; 50 fF outside plus the reset gates
@@ -25,15 +25,32 @@ XMset_n shift_active RANGE shift_tail VSS sg13_lv_nmos w=0.5u l=0.13u
 XMset_enable shift_tail ENA VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; no set while disabled, so the reset never fights it
 XMclear_n shift_retain range_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMreset shift_retain ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMdroop_reset shift_retain DROOP VSS VSS sg13_lv_nmos w=0.5u l=0.5u  ; a droop wakes the regulator at once, one square of leakage in retention
 
-* retention only with shifted RANGE, READY and EN
+* VOUT low, from the start-up detector in the VOUT domain
+XMlow_n good_bar GOOD VSS VSS sg13_lv_nmos w=0.15u l=1u
+XMlow_p good_bar GOOD VOUT VOUT sg13_lv_pmos w=0.15u l=1u  ; VOUT supply, so that a good level leaves no crowbar
+
+* forced active, set by a droop or a low VOUT, cleared only while RANGE is low
+* Once set it holds the active range until the domain releases RANGE, so a wake can never fall back into retention on its own.
+XMforced_n forced forced_bar VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XMforced_p forced forced_bar VIN VIN sg13_lv_pmos w=0.15u l=0.5u
+XMforced_bar_n forced_bar forced VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XMforced_bar_p forced_bar forced VIN VIN sg13_lv_pmos w=0.15u l=0.5u
+XMforce_droop forced_bar DROOP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMforce_low forced_bar good_bar force_mid VSS sg13_lv_nmos w=0.3u l=0.5u
+XMforce_ready force_mid READY VSS VSS sg13_lv_nmos w=0.3u l=0.5u  ; a low VOUT counts only once the start-up has handed over
+XMforce_clear forced range_bar VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMforce_start forced ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* retention only with shifted RANGE, READY, EN and no forced wake
 XMnand_n1 retain_bar shift_retain nand_mid1 VSS sg13_lv_nmos w=0.6u l=0.13u  ; drives eight long stack gates
 XMnand_n2 nand_mid1 READY nand_mid2 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMnand_n3 nand_mid2 ENA VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMnand_n3 nand_mid2 ENA nand_mid3 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMnand_n4 nand_mid3 forced_bar VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMnand_p1 retain_bar shift_retain VIN VIN sg13_lv_pmos w=0.5u l=0.25u
 XMnand_p2 retain_bar READY VIN VIN sg13_lv_pmos w=0.5u l=0.25u
 XMnand_p3 retain_bar ENA VIN VIN sg13_lv_pmos w=0.5u l=0.25u
+XMnand_p4 retain_bar forced_bar VIN VIN sg13_lv_pmos w=0.5u l=0.25u
 XMretain_n retain retain_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMretain_p retain retain_bar VIN VIN sg13_lv_pmos w=1u l=0.25u
 
@@ -94,5 +111,44 @@ XMjoin_p join join_bar VIN VIN sg13_lv_pmos w=1u l=0.25u
 * transmission gate
 XMswitch_n GATE_SW join G VSS sg13_lv_nmos w=3u l=0.13u  ; 17 MHz pole at mid-rail, 1.08 V, ss, 0 C
 XMswitch_p GATE_SW join_bar G VIN sg13_lv_pmos w=4u l=0.13u
+
+* estimated wire load, 5 fF a local node
+CWRANGE_BAR range_bar VSS 5f
+CWINPUT_TAIL input_tail VSS 5f
+CWSHIFT_ACTIVE shift_active VSS 5f
+CWSHIFT_RETAIN shift_retain VSS 5f
+CWSHIFT_TAIL shift_tail VSS 5f
+CWGOOD_BAR good_bar VSS 5f
+CWFORCED forced VSS 5f
+CWFORCED_BAR forced_bar VSS 5f
+CWFORCE_MID force_mid VSS 5f
+CWRETAIN_BAR retain_bar VSS 5f
+CWNAND_MID1 nand_mid1 VSS 5f
+CWNAND_MID2 nand_mid2 VSS 5f
+CWNAND_MID3 nand_mid3 VSS 5f
+CWRETAIN retain VSS 5f
+CWPULLUP1 pullup1 VSS 5f
+CWPULLUP2 pullup2 VSS 5f
+CWPULLUP3 pullup3 VSS 5f
+CWPULLUP4 pullup4 VSS 5f
+CWPULLUP5 pullup5 VSS 5f
+CWPULLUP6 pullup6 VSS 5f
+CWPULLUP7 pullup7 VSS 5f
+CWPULLUP8 pullup8 VSS 5f
+CWPULLUP9 pullup9 VSS 5f
+CWPULLUP10 pullup10 VSS 5f
+CWPULLUP11 pullup11 VSS 5f
+CWPULLUP_BOTTOM pullup_bottom VSS 5f
+CWLATCH latch VSS 5f
+CWLATCH_BAR latch_bar VSS 5f
+CWSETTLED settled VSS 5f
+CWPULL pull VSS 5f
+CWPULL_TOP pull_top VSS 5f
+CWPULL_BAR pull_bar VSS 5f
+CWSTOP_REF stop_ref VSS 5f
+CWPULL_MID pull_mid VSS 5f
+CWSETTLED_TOP settled_top VSS 5f
+CWJOIN_BAR join_bar VSS 5f
+CWJOIN join VSS 5f
 
 .ends
