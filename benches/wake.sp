@@ -18,7 +18,7 @@ RRANGE range_source range 10k
 * The load is a current sink, so a wake that comes too late shows as a collapse.
 RLOAD vout 0 {0.9/iload_min}
 VSENSE vout load 0
-* The climbs to 500 uA in retention are slow, so that the droop detector stays quiet and the wakes start from retention.
+* The climbs to 500 uA in retention are slow, so that the droop detector stays quiet.
 ILOAD load 0 pwl(0 0 400u 0 450u 500u 470u 500u 471u 5m 530u 5m 531u 0 580u 0 620u 500u)
 
 .control

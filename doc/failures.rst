@@ -252,3 +252,33 @@ while disabled let three of four such runs at ss finish, but not the
 minimum-load start-up at ss and 0 C, so VREF, now joined only to the EA's
 input gate, is just the node ngspice names. The stiff event sits on the READY
 latch, the EA's tail boost or the enable edges. It is not fixed yet.
+
+
+Time step collapse: VREF was only the first node in the list
+--------------------------------------------------------------
+ngspice names the first node of the netlist that has not converged, and in
+our benches that is VREF. With the fixture's lines moved below the
+regulator, the same run named ibias_pin instead. The failures come at fast
+events, where one large step fails and ngspice then restarts the kit's OSDI
+transistors from the failed iterate, so every smaller step fails too. Any
+small change moved them (a device removed, gmin, KLU, the integration
+method), which is what hid the cause. The long benches now cap the time step
+and the local nodes carry 5 fF of estimated wire load. Of the runs that had
+stopped at the corners, the start-up, the regulator and the wake runs we
+tried now finish at all five corners but a few (signoff/pending).
+
+Retention taken again after a droop
+-----------------------------------
+With DROOP clearing the level shifter only for its pulse, a 500 uA step in
+retention at ss_cold woke the regulator, VOUT overshot to 1.03 V, the
+shifter returned to retention, and VOUT sagged until the detector fired
+again, about once a microsecond. A latch set by DROOP or a low VOUT now holds
+the active range until RANGE is released.
+
+VOUT good from a second replica on VCTRL
+----------------------------------------
+Our first low-VOUT detector was its own copy of MC1, 20 um wide, on VCTRL.
+Its gate capacitance to VOUT made VCTRL follow a droop, and the active
+undershoot at ss_cold went from 217 to 382 mV. The detector now reads the
+start-up detector's existing copy, with a weak sink added on DET.
+
