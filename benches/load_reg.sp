@@ -24,18 +24,22 @@ ILOAD vout 0 pwl(0 0 480u 0 500u {d1} 560u {d1}
 VPHASE phase 0 pwl(0 0 480u 0 480.01u 1 560u 1 560.01u 2 640u 2 640.01u 3 720u 3 720.01u 4 
 + 800u 4 800.01u 5 880u 5 880.01u 6 960u 6 960.01u 7)
 RPHASE phase 0 1meg
+VASKED asked 0 {retention}
+RASKED asked 0 1meg
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.xcore.xea.ve) v(xdut.xcore.xea.tail) v(phase)
+save v(vout) v(xdut.xcore.xea.ve) v(xdut.xcore.xea.tail) v(phase) v(asked) v(xdut.xcore.xrange.retain)
 * Steps are capped, since ngspice restarts the kit's OSDI transistors from a rejected
 * step's last iterate, and one large failed step can then fail all the way down.
 tran 0.5u 1040u 0 100n
 let ve = v(xdut.xcore.xea.ve)
 let tail = v(xdut.xcore.xea.tail)
 let phase = v(phase)
-wrdata load_reg.txt v(vout) ve tail phase
+let asked = v(asked)
+let retain = v(xdut.xcore.xrange.retain)
+wrdata load_reg.txt v(vout) ve tail phase asked retain
 .endc
 .end

@@ -258,6 +258,26 @@ def steady_points(t, vout, ve, tail, phase):
     }
 
 
+def range_held(t, phase, asked, retain):
+    """Refuse a run that asked for retention but left it before a steady point was read.
+
+    asked is the requested range (1 for retention) and retain the range block's own
+    retention signal. Each point is read over its last tenth, as in steady_points.
+    """
+    if np.all(asked < 0.5):
+        return
+    if not np.all(asked > 0.5):
+        raise MeasureError("the requested range changes during the run")
+    for first, stop in phase_spans(t, phase)[1:]:
+        times = t[first:stop]
+        end = t[stop] if stop < len(t) else t[-1]
+        last = times >= end - 0.1 * (end - times[0])
+        if np.any(retain[first:stop][last] < 0.5):
+            raise MeasureError(
+                f"retention was asked, but the regulator was in the active range at the point from "
+                f"{times[0] * 1e6:.6g} us, so this run gives no retention figure")
+
+
 def detector_timing(t, iload, pulse, pull_current, budget_ns):
     """Firing time of the droop detector and the charge it pulls from G by the budget time.
 

@@ -250,3 +250,38 @@ def test_load_reg_end_to_end(tmp_path):
 def test_load_reg_missing_column(tmp_path):
     write_load_reg(tmp_path, drop="tail")
     assert_fails(run_post("load_reg.py", tmp_path), "tail")
+
+
+WAKE_TIME = np.linspace(0, 100 * us, 40001)
+
+
+def wake_columns(gap_before_second_wake):
+    """Two wakes: RANGE crosses half way 5 ns before 30 and 80 us, GATE_SW comes within 30 mV of G 19 ns after."""
+    def at(*corners):
+        times, values = zip(*corners)
+        return np.interp(WAKE_TIME, np.array(times) * us, values)
+    g = np.full_like(WAKE_TIME, 0.5)
+    gate_sw = at((0, 1.1), (30, 1.1), (30.02, 0.5), (60, 0.5), (60.1, 0.5 + gap_before_second_wake),
+                 (80, 0.5 + gap_before_second_wake), (80.02, 0.5), (100, 0.5))
+    return {
+        "v(vout)": at((0, 0.9), (30, 0.9), (30.5, 0.85), (35, 0.9), (80, 0.9), (80.5, 0.88), (85, 0.9), (100, 0.9)),
+        "range": at((0, 0.9), (29.99, 0.9), (30, 0), (60, 0), (60.01, 0.9), (79.99, 0.9), (80, 0), (100, 0)),
+        "gate_sw": gate_sw,
+        "g": g,
+        "phase": at((0, 0), (20, 0), (20.001, 1), (25, 1), (25.001, 2), (50, 2), (50.001, 3), (55, 3), (55.001, 4),
+                    (75, 4), (75.001, 5), (100, 5)),
+    }
+
+
+def test_wake_from_retention_end_to_end(tmp_path):
+    write(tmp_path / "wake.txt", "time", WAKE_TIME, wake_columns(0.6))
+    figures = figures_of(run_post("wake.py", tmp_path))
+    assert figures["wake_dip_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["wake500_dip_mv"] == pytest.approx(20, abs=0.5)
+    assert figures["wake500_join_ns"] == pytest.approx(24, abs=0.5)
+
+
+def test_wake_when_already_active_fails(tmp_path):
+    write(tmp_path / "wake.txt", "time", WAKE_TIME, wake_columns(0.0))
+    assert_fails(run_post("wake.py", tmp_path), "already sits at G when RANGE falls in the wake500 phase")
+

@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.transient import (average, idle_currents, phase_errors, settle_time, startup_response, steady_points,
-                               step_response)
+from measure.transient import (average, idle_currents, phase_errors, range_held, settle_time, startup_response,
+                               steady_points, step_response)
 
 us = 1e-6
 TIME = np.linspace(0, 100 * us, 10001)
@@ -282,3 +282,27 @@ def test_load_regulation_needs_two_points():
     t, vout, ve, tail, phase = load_points([0.9], [0.2])
     with pytest.raises(MeasureError, match="at least 2"):
         steady_points(t, vout, ve, tail, phase)
+
+
+def test_load_regulation_in_retention_held_passes():
+    t, vout, ve, tail, phase = load_points([0.9, 0.9, 0.9], [0.2, 0.2, 0.2])
+    range_held(t, phase, np.ones_like(t), np.full_like(t, 1.1))
+
+
+def test_load_regulation_asked_active_ignores_the_range_signal():
+    t, vout, ve, tail, phase = load_points([0.9, 0.9], [0.2, 0.2])
+    range_held(t, phase, np.zeros_like(t), np.zeros_like(t))
+
+
+def test_load_regulation_left_retention_fails():
+    t, vout, ve, tail, phase = load_points([0.9, 0.9, 0.9], [0.2, 0.2, 0.2])
+    retain = np.where(t > 50 * us, 0.0, 1.1)
+    with pytest.raises(MeasureError, match="active range at the point from 40 us"):
+        range_held(t, phase, np.ones_like(t), retain)
+
+
+def test_load_regulation_retention_left_only_during_the_start_up_is_fine():
+    t, vout, ve, tail, phase = load_points([0.9, 0.9, 0.9], [0.2, 0.2, 0.2])
+    retain = np.where(t < 15 * us, 0.0, 1.1)
+    range_held(t, phase, np.ones_like(t), retain)
+

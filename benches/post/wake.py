@@ -28,6 +28,10 @@ def wake_figures(t, vout, range_pin, gap, phase, number, name):
     edge_index, edge = transient.first_reach(t, range_pin, RANGE_LEVEL, rising=False, start=first)
     if edge_index is None or edge > end:
         raise MeasureError(f"RANGE does not fall in the {name} phase")
+    if abs(gap[edge_index]) <= JOIN_GAP:
+        raise MeasureError(
+            f"GATE_SW already sits at G when RANGE falls in the {name} phase, so the regulator "
+            "is not in retention there and the run gives no wake figure")
     join_index, join = transient.first_reach(t, np.abs(gap), JOIN_GAP, rising=False, start=edge_index)
     if join_index is None or join > end:
         raise MeasureError(f"GATE_SW never comes within {JOIN_GAP * 1e3:g} mV of G in the {name} phase")
