@@ -232,10 +232,11 @@ def test_loop_real_column_fails(tmp_path):
     assert_fails(run_post("loop.py", tmp_path), r"loop_ctrl_1\.txt: column 'ip2' is real")
 
 
-def write_load_reg(folder, drop=None):
+def write_load_reg(folder, drop=None, left=False):
     index = np.minimum((TIME / (25 * us)).astype(int), 3)
     columns = {"v(vout)": np.array([0.9, 0.895, 0.89, 0.885])[index], "ve": np.full_like(TIME, 0.9),
-               "tail": np.full_like(TIME, 0.72), "phase": index.astype(float)}
+               "tail": np.full_like(TIME, 0.72), "phase": index.astype(float),
+               "asked": np.ones_like(TIME), "retain": np.where(index > 1, 0.0, 1.1) if left else np.full_like(TIME, 1.1)}
     columns.pop(drop, None)
     write(folder / "load_reg.txt", "time", TIME, columns)
 
@@ -250,6 +251,16 @@ def test_load_reg_end_to_end(tmp_path):
 def test_load_reg_missing_column(tmp_path):
     write_load_reg(tmp_path, drop="tail")
     assert_fails(run_post("load_reg.py", tmp_path), "tail")
+
+
+def test_load_reg_missing_range_signal(tmp_path):
+    write_load_reg(tmp_path, drop="retain")
+    assert_fails(run_post("load_reg.py", tmp_path), "retain")
+
+
+def test_load_reg_that_left_retention_fails(tmp_path):
+    write_load_reg(tmp_path, left=True)
+    assert_fails(run_post("load_reg.py", tmp_path), "active range at the point from 50 us")
 
 
 WAKE_TIME = np.linspace(0, 100 * us, 40001)
