@@ -67,6 +67,7 @@ ILOADL vout_loop 0 {iload_min + share*(full - iload_min)}
 .nodeset v(xloop.xcore.xrange.retain)={retention*vdd} v(xloop.xcore.xrange.retain_bar)={vdd-retention*vdd}
 .nodeset v(xloop.xcore.xrange.join)={vdd-retention*vdd} v(xloop.xcore.xrange.join_bar)={retention*vdd}
 .nodeset v(xloop.xcore.xrange.latch)={vdd-retention*vdd} v(xloop.xcore.xrange.latch_bar)={retention*vdd} v(xloop.gate_sw)={retention*vdd+(1-retention)*(vdd-0.2)}
+.nodeset v(xloop.xcore.xrange.forced)=0 v(xloop.xcore.xrange.forced_bar)={vdd} v(xloop.xcore.xrange.good_bar)=0 v(xloop.xcore.good)=0.9
 .nodeset v(xloop.xcore.xrange.pull)=0 v(xloop.xcore.xrange.pull_bar)={vdd} v(xloop.xcore.xrange.pull_mid)=0 v(xloop.xcore.xrange.settled)=0 v(xloop.xcore.xrange.stop_ref)={vdd}
 .nodeset v(gb)={vdd-0.14-0.06*ln(1+share/3e-4)}
 

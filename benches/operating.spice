@@ -9,3 +9,6 @@
 .nodeset v(xdut.xcore.xrange.latch)={vdd-retention*vdd} v(xdut.xcore.xrange.latch_bar)={retention*vdd} v(xdut.gate_sw)={retention*vdd+(1-retention)*(vdd-0.2)}
 .nodeset v(xdut.xcore.xrange.pull)=0 v(xdut.xcore.xrange.pull_bar)={vdd} v(xdut.xcore.xrange.pull_mid)=0 v(xdut.xcore.xrange.settled)=0 v(xdut.xcore.xrange.stop_ref)={vdd}
 .nodeset v(xdut.xcore.xdyn.xd)=0 v(xdut.xcore.xdyn.xdb)={vdd} v(xdut.xcore.xfvf.xs)=0 v(xdut.xcore.xfvf.pr)={vdd}
+* The forced latch is held through the operating point, since gmin stepping finds its metastable point.
+.ic v(xdut.xcore.xrange.forced)=0 v(xdut.xcore.xrange.forced_bar)={vdd}
+.nodeset v(xdut.xcore.xrange.good_bar)=0 v(xdut.xcore.good)=0.9
