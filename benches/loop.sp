@@ -7,7 +7,7 @@ farthing-rail loop gain: Tian's double injection at G and at VCTRL, five loads
 .subckt loop_core VIN VSS VOUT VREF IBIAS EN RANGE GATE_SW GA GB CA CB
 XBIAS VIN VSS IBIAS ENA ENB NB PB VBC2 ldo_bias
 XEA VIN VSS VOUT VREF CA IBIAS NB ADB PB ENA ENB READY RB SU SUB ldo_ea
-XFVF VIN VSS VOUT CB GA GB F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB GOOD ldo_fvf
+XFVF VIN VSS VOUT CB GA GB F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB GOOD VREF ldo_fvf
 XDYN VIN VSS VOUT F GA NB ENA SU SUB ldo_dynbias
 XDROOP VIN VSS VOUT GA NB DROOP ldo_droop
 XRANGE VIN VSS VOUT EN RANGE READY GB GATE_SW ENA ENB DROOP GOOD ldo_range

@@ -1,6 +1,6 @@
 * farthing-rail flipped-voltage-follower core with start-up and release
 
-.subckt ldo_fvf VIN VSS VOUT VCTRL G GM F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB DET
+.subckt ldo_fvf VIN VSS VOUT VCTRL G GM F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB DET VREF
 
 * common gate and fold
 XMC1 F VCTRL VOUT VOUT sg13_lv_pmos w=10u l=1u    ; VSG near 0.18 V at 5 nA
@@ -32,7 +32,21 @@ XMPU G PR VIN VIN sg13_lv_pmos w=10u l=1u         ; ten times the excess onto G
 * start-up pull-down on G until READY
 XMPD G SU PDS VSS sg13_lv_nmos w=1u l=1u         ; two in series, one short switch leaks tens of nA from G at ff and 70 C
 XMPD2 PDS SU PDN VSS sg13_lv_nmos w=1u l=1u
-XMPDN PDN NB VSS VSS sg13_lv_nmos w=3u l=4u       ; 30 nA, ramps VOUT at about 8 mV/us through Cm
+
+* pull-down steered away as VOUT nears VREF
+* A pull-down that stops at once leaves the ramp running, and VOUT coasts some
+* 60 mV past the point where it stops. Steering the 30 nA to VIN through a pair
+* that compares VOUT with VREF slows the ramp over the last 100 mV instead.
+* The share left is mirrored twice, so that G can still be pulled near ground at full load.
+XMSTR SP VREF ST VSS sg13_lv_nmos w=1u l=1u
+XMSTV VIN VOUT ST VSS sg13_lv_nmos w=8u l=1u ng=2  ; eight times wider, so half of the tail is steered away some 70 mV below VREF
+XMSTS ST SU STS VSS sg13_lv_nmos w=1u l=1u        ; two in series, little leakage once READY
+XMSTS2 STS SU STN VSS sg13_lv_nmos w=1u l=1u
+XMSTN STN NB VSS VSS sg13_lv_nmos w=3u l=4u       ; 30 nA, ramps VOUT at about 8 mV/us through Cm
+XMSTP SP SP VIN VIN sg13_lv_pmos w=2u l=1u
+XMSTM PDM SP VIN VIN sg13_lv_pmos w=2u l=1u
+XMPDM PDM PDM VSS VSS sg13_lv_nmos w=3u l=4u
+XMPDN PDN PDM VSS VSS sg13_lv_nmos w=3u l=4u
 
 * start-up detector, MC1 replica against a sixteenth of its expected current
 XMS DET VCTRL VOUT VOUT sg13_lv_pmos w=20u l=1u   ; twice MC1
@@ -78,6 +92,11 @@ CWXS XS VSS 5f
 CWPR PR VSS 5f
 CWPDS PDS VSS 5f
 CWPDN PDN VSS 5f
+CWST ST VSS 5f
+CWSTS STS VSS 5f
+CWSTN STN VSS 5f
+CWSP SP VSS 5f
+CWPDM PDM VSS 5f
 CWDETN DETN VSS 5f
 CWHOLDN HOLDN VSS 5f
 CWREADYP READYP VSS 5f
