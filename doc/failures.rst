@@ -282,3 +282,35 @@ Its gate capacitance to VOUT made VCTRL follow a droop, and the active
 undershoot at ss_cold went from 217 to 382 mV. The detector now reads the
 start-up detector's existing copy, with a weak sink added on DET.
 
+
+Start-up overshoot from the ramp's momentum
+-------------------------------------------
+The start-up pull-down on G ran at full strength until READY. G rides up
+with VOUT through Cm, so the ramp went on after the pull-down stopped until
+G had moved by the pass device's VSG step from the ramp current to the load,
+some 60 mV at the minimum load. With the detector's own lag, VOUT passed the
+target by 65 to 115 mV. The release pull-up then took G to VIN, G came back
+on a few nA of fold current, VOUT sagged 60 to 80 mV below the target, and
+the EA integrated the sag into a slow ring (456 us at tt). Cutting the strong
+part early with a second comparator did not help, because a comparator at
+half a nanoamp lags some 70 to 90 mV on a 10 mV/us ramp. The pull-down is now
+steered away by an NMOS pair that compares VOUT with VREF, so the ramp slows
+over its last 100 mV.
+
+Steered pull-down with no headroom
+----------------------------------
+The first steering pair was PMOS, with its tail from VIN. At ss and 1.08 V
+the tail ran out of headroom once VOUT passed about 0.75 V, so the ramp
+slowed far too early. The NMOS pair that replaced it first pulled G straight
+from the VREF side, whose tail node sits near 0.55 V. At ss and full load G
+must reach about 0.2 V, so VOUT stopped at 0.61 to 0.64 V. The VREF side's
+current now reaches G through two mirrors.
+
+Wide PMOS in one finger
+-----------------------
+A 40 um and an 80 um copy of MC1 on the replica follower, meant to cut the
+pull-down early, never tripped. The kit's PMOS model does not scale one
+finger past about 10 um (a 40 um finger carries less than a tenth of a 10 um
+one at the same bias). Wide devices are now drawn with ng. The 80 um copy in
+fingers then worked, but its gate capacitance to VOUT dragged the replica
+follower up by 0.25 V and spoiled the EA's preset, so we dropped the approach.

@@ -48,10 +48,10 @@ XMSTM PDM SP VIN VIN sg13_lv_pmos w=2u l=1u
 XMPDM PDM PDM VSS VSS sg13_lv_nmos w=3u l=4u
 XMPDN PDN PDM VSS VSS sg13_lv_nmos w=3u l=4u
 
-* start-up detector, MC1 replica against a sixteenth of its expected current
+* start-up detector, MC1 replica against a small sink
 XMS DET VCTRL VOUT VOUT sg13_lv_pmos w=20u l=1u   ; twice MC1
 XMSE DET SU DETN VSS sg13_lv_nmos w=0.3u l=0.13u
-XMSN DETN NB VSS VSS sg13_lv_nmos w=0.15u l=8u    ; trips near 100 mV below the target, so the loop takes over before VOUT arrives
+XMSN DETN NB VSS VSS sg13_lv_nmos w=0.15u l=8u    ; trips near the target, once the steered pull-down has let VOUT in
 XMDCL DET ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * VOUT good once READY, when only a weak sink is left on DET
