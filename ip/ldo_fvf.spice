@@ -49,7 +49,7 @@ XMPDM PDM PDM VSS VSS sg13_lv_nmos w=3u l=4u
 XMPDN PDN PDM VSS VSS sg13_lv_nmos w=3u l=4u
 
 * start-up detector, MC1 replica against a small sink
-XMS DET VCTRL VOUT VOUT sg13_lv_pmos w=20u l=1u   ; twice MC1
+XMS DET VCTRL VOUT VOUT sg13_lv_pmos w=20u l=1u   ; one finger, which the kit models at only about 1.1 times MC1
 XMSE DET SU DETN VSS sg13_lv_nmos w=0.3u l=0.13u
 XMSN DETN NB VSS VSS sg13_lv_nmos w=0.15u l=8u    ; trips near the target, once the steered pull-down has let VOUT in
 XMDCL DET ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
