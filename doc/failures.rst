@@ -314,3 +314,13 @@ finger past about 10 um (a 40 um finger carries less than a tenth of a 10 um
 one at the same bias). Wide devices are now drawn with ng. The 80 um copy in
 fingers then worked, but its gate capacitance to VOUT dragged the replica
 follower up by 0.25 V and spoiled the EA's preset, so we dropped the approach.
+
+VOUT-good inverter powered from VOUT
+------------------------------------
+We first powered the inverter on DET from VOUT, so that a good level drew
+nothing. In the start-up with RANGE pulled up at ss_hot and 5 mA, VOUT
+collapsed to 0.345 V in retention, good_bar could rise only to that level,
+and the latch was never set, so VOUT stayed there until RANGE fell. The
+inverter now runs from VIN with two long PMOS in series, and the same run
+settles in 205 us.
+

@@ -28,7 +28,8 @@ XMreset shift_retain ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * VOUT low, from the start-up detector in the VOUT domain
 XMlow_n good_bar GOOD VSS VSS sg13_lv_nmos w=0.15u l=1u
-XMlow_p good_bar GOOD VOUT VOUT sg13_lv_pmos w=0.15u l=1u  ; VOUT supply, so that a good level leaves no crowbar
+XMlow_p good_bar GOOD low_top VIN sg13_lv_pmos w=0.15u l=10u  ; from VIN, so that it still sets the latch once VOUT has collapsed
+XMlow_p2 low_top GOOD VIN VIN sg13_lv_pmos w=0.15u l=10u  ; two long in series against the crowbar of a good level at 1.32 V
 
 * forced active, set by a droop or a low VOUT, cleared only while RANGE is low
 * Once set it holds the active range until the domain releases RANGE, so a wake can never fall back into retention on its own.
@@ -119,6 +120,7 @@ CWSHIFT_ACTIVE shift_active VSS 5f
 CWSHIFT_RETAIN shift_retain VSS 5f
 CWSHIFT_TAIL shift_tail VSS 5f
 CWGOOD_BAR good_bar VSS 5f
+CWLOW_TOP low_top VSS 5f
 CWFORCED forced VSS 5f
 CWFORCED_BAR forced_bar VSS 5f
 CWFORCE_MID force_mid VSS 5f
