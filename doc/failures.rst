@@ -282,3 +282,46 @@ Its gate capacitance to VOUT made VCTRL follow a droop, and the active
 undershoot at ss_cold went from 217 to 382 mV. The detector now reads the
 start-up detector's existing copy, with a weak sink added on DET.
 
+
+Droop detector load ratio spread over the corners
+-------------------------------------------------
+The detector's load gate PL took its 2.5 nA from a 0.25 um wide NMOS on NB.
+Narrow lv NMOS carry more than their share at ff, so the load ran 1.43 times
+the stage's sink at ss_cold and 2.9 times at ff_hot. The stage then needed
+about 30 mV more droop at ff before D1 moved, and the detector fired 25 ns
+later there than at ss. PL now comes from a whole 1 um NB unit at 10 nA, and
+the load sits at 1.55 to 1.9 times a 15 nA sink over the corners (unit
+bench, benches/droop_unit.sp).
+
+Droop detector pulse that outlasted the droop
+---------------------------------------------
+To fire earlier we replaced the first inverter's NMOS by a 20 nA sink from
+NB, so that D1 only had to fall a subthreshold VSG below VIN, and doubled
+the coupling capacitor. It fired 25 to 40 ns earlier on the unit bench, but
+in the step bench at ss_hot in retention the regulator oscillated at about
+2.3 MHz between 0.80 and 1.07 V, the detector firing once a cycle. D1 fell
+all the way to S, and it came back only on the load's 25 nA, then D2 on the
+sink's 20 nA, so the pull on G outlasted the droop by some 250 ns. S was not
+restored either, since MCG can only restore it with current that D1
+supplies. The second stage is an inverter again, its NMOS weakened by a long
+series device rather than a long gate on D1, and an NMOS follower from PL
+now holds D1 a little below the trip point, so MCG restores S with
+microamps and the pulse ends 30 to 110 ns after VOUT turns. The coupling
+capacitor is back at 200 fF, since 400 fF halved the droop rate that fires
+the detector.
+
+MD's boost switched by the detector's pulse
+-------------------------------------------
+Our first try also let DROOP pull XDB low, which switches MD's boost onto G.
+Together with the long pulse above it took VOUT from 0.81 to 1.07 V within
+150 ns of firing at ss_hot in retention, and the detector then fired on
+every fall. The same oscillation came without the boost, so the long pulse
+was the cause, but the boost only adds to it. We took the boost switch out
+again while we fixed the pulse.
+
+Time step collapse on a small source node
+-----------------------------------------
+The series NMOS under the first inverter left a node with 0.5 fF on it, and
+the tt step run in retention stopped with a collapsed time step 98 ns into
+the ramp, before the detector had fired. With the usual 5 fF of wire load on
+that node the same run finished.
