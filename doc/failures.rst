@@ -306,7 +306,7 @@ restored either, since MCG can only restore it with current that D1
 supplies. The second stage is an inverter again, its NMOS weakened by a long
 series device rather than a long gate on D1, and an NMOS follower from PL
 now holds D1 a little below the trip point, so MCG restores S with
-microamps and the pulse ends 30 to 110 ns after VOUT turns. The coupling
+microamps and the pulse ends 33 to 112 ns after VOUT turns. The coupling
 capacitor is back at 200 fF, since 400 fF halved the droop rate that fires
 the detector.
 
