@@ -298,8 +298,9 @@ Droop detector pulse that outlasted the droop
 To fire earlier we replaced the first inverter's NMOS by a 20 nA sink from
 NB, so that D1 only had to fall a subthreshold VSG below VIN, and doubled
 the coupling capacitor. It fired 25 to 40 ns earlier on the unit bench, but
-in the step bench at ss_hot in retention the regulator oscillated at about
-2.3 MHz between 0.80 and 1.07 V, the detector firing once a cycle. D1 fell
+in the step bench at ss_hot in retention the regulator oscillated, with
+200 fF as with 400 fF, at about 2.3 MHz between 0.80 and 1.07 V, the
+detector firing once a cycle. D1 fell
 all the way to S, and it came back only on the load's 25 nA, then D2 on the
 sink's 20 nA, so the pull on G outlasted the droop by some 250 ns. S was not
 restored either, since MCG can only restore it with current that D1
