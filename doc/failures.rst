@@ -282,3 +282,26 @@ Its gate capacitance to VOUT made VCTRL follow a droop, and the active
 undershoot at ss_cold went from 217 to 382 mV. The detector now reads the
 start-up detector's existing copy, with a weak sink added on DET.
 
+Phase margin lost to the EA at ff
+---------------------------------
+At ff_room the loop bench gave 35.9 degrees in retention and 42.1 in the
+active range, both at the minimum load. The EA's fixed tail was one
+0.15/10 um NMOS on NB, and narrow, long lv NMOS do not follow W/L against
+the 1/4 um reference. That device carried 2.3 nA at tt, 5.2 nA at ff and
+1 nA at ss, so at ff the EA crossed over at 2.9 kHz, next to the FVF's
+5 kHz, and its pole-zero doublet took about 30 degrees. The tail is now four
+1/4 um bias units in series, 2.3 to 2.9 nA at all five corners.
+
+Fold collapse at ff and 70 C at full load
+-----------------------------------------
+At ff_hot and 5 mA the margin was 41.2 degrees. VBC2 falls to 0.10 V
+there, and MC2 needs 66 mV of VGS for its 400 nA, so F sits at 37 mV and
+the fold sinks leave saturation. MC1 then carries 44 nA instead of about
+500 nA, and the FVF crosses over at 35 kHz, next to the EA's 27 kHz, since
+the EA's adaptive tail still follows the load. MC2 at 40 um held F near
+0.11 V and MC1 near 480 nA, but it raised F at idle by 70 mV, and the
+retention step at ff_room then went from 134 to 153 mV. We kept MC2 at
+10 um and made the adaptive tail four of its old devices in series, a
+quarter of its old current, which puts the EA well below the starved FVF.
+The low VBC2 itself comes from the bias block's diode stack and is still
+there.

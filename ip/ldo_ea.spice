@@ -8,19 +8,16 @@ XM2 VE INN TAIL VSS sg13_lv_nmos w=2u l=2u        ; VOUT on the output side, VE 
 XM3 X1 X1 VIN VIN sg13_lv_pmos w=1u l=4u
 XM4 VE X1 VIN VIN sg13_lv_pmos w=1u l=4u
 
-* tail, 1.2 nA plus a small share of the replica current
+* tail, 2.5 nA plus a small share of the replica current
 XMT TAIL IBIAS TAILN VSS sg13_lv_nmos w=1u l=1u   ; cascode
-* Eight bias units in series give 1.2 nA at every corner. The former 0.15/10 um device
+* Four bias units in series give 2.5 nA at every corner. The former 0.15/10 um device
 * gave 1 nA at ss but 5 nA at ff, which put the EA crossover next to the FVF's.
-XMTN TAILN NB TN1 VSS sg13_lv_nmos w=1u l=4u      ; 1.2 nA, keeps the EA doublet well below the FVF crossover
+XMTN TAILN NB TN1 VSS sg13_lv_nmos w=1u l=4u      ; 2.5 nA, keeps the EA doublet well below the FVF crossover
 XMTN2 TN1 NB TN2 VSS sg13_lv_nmos w=1u l=4u
 XMTN3 TN2 NB TN3 VSS sg13_lv_nmos w=1u l=4u
-XMTN4 TN3 NB TN4 VSS sg13_lv_nmos w=1u l=4u
-XMTN5 TN4 NB TN5 VSS sg13_lv_nmos w=1u l=4u
-XMTN6 TN5 NB TN6 VSS sg13_lv_nmos w=1u l=4u
-XMTN7 TN6 NB TN7 VSS sg13_lv_nmos w=1u l=4u
-XMTN8 TN7 NB VSS VSS sg13_lv_nmos w=1u l=4u
-XMTA TAIL NA VSS VSS sg13_lv_nmos w=0.15u l=7.5u  ; adaptive, keeps the EA below the FVF crossover at every load
+XMTN4 TN3 NB VSS VSS sg13_lv_nmos w=1u l=4u
+XMTA TAIL NA TA1 VSS sg13_lv_nmos w=0.15u l=7.5u  ; adaptive, two in series so that the EA stays below the FVF at ff, 70 C and 5 mA
+XMTA2 TA1 NA VSS VSS sg13_lv_nmos w=0.15u l=7.5u
 
 * start-up boost of the tail, 25 nA until READY
 XMTBS TAIL SU TAILB VSS sg13_lv_nmos w=1u l=1u    ; on top, so its source rises and cuts the leakage once off
@@ -68,10 +65,7 @@ CWTAILN TAILN VSS 5f
 CWTN1 TN1 VSS 5f
 CWTN2 TN2 VSS 5f
 CWTN3 TN3 VSS 5f
-CWTN4 TN4 VSS 5f
-CWTN5 TN5 VSS 5f
-CWTN6 TN6 VSS 5f
-CWTN7 TN7 VSS 5f
+CWTA1 TA1 VSS 5f
 CWTAILB TAILB VSS 5f
 CWSNKN SNKN VSS 5f
 CWVCR VCR VSS 5f

@@ -4,7 +4,7 @@
 
 * common gate and fold
 XMC1 F VCTRL VOUT VOUT sg13_lv_pmos w=10u l=1u    ; VSG near 0.18 V at 5 nA
-XMC2 G VBC2 F VSS sg13_lv_nmos w=40u l=0.3u       ; wide, so that F stays above 0.1 V at full load with VBC2 near 0.1 V at ff and 70 C
+XMC2 G VBC2 F VSS sg13_lv_nmos w=10u l=0.3u       ; folded cascode, wide so that it passes the boost with F near ground
 
 * fold sink and G load, 13 nA and 10 nA plus the adaptive share
 XMIF F NB VSS VSS sg13_lv_nmos w=1.3u l=4u        ; 13 nA, leaves MC1 near 5 nA with the leakage of the adaptive copies
