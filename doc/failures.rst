@@ -290,7 +290,10 @@ active range, both at the minimum load. The EA's fixed tail was one
 the 1/4 um reference. That device carried 2.3 nA at tt, 5.2 nA at ff and
 1 nA at ss, so at ff the EA crossed over at 2.9 kHz, next to the FVF's
 5 kHz, and its pole-zero doublet took about 30 degrees. The tail is now four
-1/4 um bias units in series, 2.3 to 2.9 nA at all five corners.
+1/4 um bias units in series, 2.3 to 2.9 nA at all five corners. Eight in
+series, 1.2 nA, gave 53 degrees, but the EA then had not finished trimming
+VOUT after start-up when the step bench stepped the load, and the retention
+undershoot at ff_room grew from 134 to 153 mV.
 
 Fold collapse at ff and 70 C at full load
 -----------------------------------------
@@ -301,7 +304,9 @@ the fold sinks leave saturation. MC1 then carries 44 nA instead of about
 the EA's adaptive tail still follows the load. MC2 at 40 um held F near
 0.11 V and MC1 near 480 nA, but it raised F at idle by 70 mV, and the
 retention step at ff_room then went from 134 to 153 mV. We kept MC2 at
-10 um and made the adaptive tail four of its old devices in series, a
-quarter of its old current, which puts the EA well below the starved FVF.
+10 um and made the adaptive tail two of its old devices in series, about
+half its old current, which gives 51.7 degrees there. Four in series gave
+62 degrees, but the EA then helped less during a step, and the retention
+undershoot at ff_room rose from 134 to 142 mV.
 The low VBC2 itself comes from the bias block's diode stack and is still
 there.
