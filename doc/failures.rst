@@ -396,3 +396,12 @@ half its old current, which gives 51.7 degrees there. Four in series gave
 undershoot at ff_room rose from 134 to 142 mV.
 The low VBC2 itself comes from the bias block's diode stack and is still
 there.
+
+Forced latch metastable in the operating point
+----------------------------------------------
+The first full run with the forced latch read 9.8 uA of idle current at tt
+in retention at 1.32 V. Gmin stepping had found the latch's metastable
+point, both sides at 0.52 V, and a transient from there stays put. Nodesets
+did not move it. Benches that start enabled now hold forced low through the
+operating point with .ic, which ngspice releases when the transient starts.
+
