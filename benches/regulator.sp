@@ -27,11 +27,13 @@ ILOAD load 0 pwl(0 0 520u 0 521u 500u 580u 500u 581u 0 700u 0 701u 500u 960u 500
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(phase)
+save v(vout) v(phase) v(xdut.gate_sw) v(xdut.xcore.g)
 * Steps are capped, since ngspice restarts the kit's OSDI transistors from a rejected
 * step's last iterate, and one large failed step can then fail all the way down.
 tran 0.1u 1250u 0 50n
 let phase = v(phase)
-wrdata regulator.txt v(vout) phase
+let gate_sw = v(xdut.gate_sw)
+let g = v(xdut.xcore.g)
+wrdata regulator.txt v(vout) phase gate_sw g
 .endc
 .end

@@ -138,6 +138,23 @@ def test_regulator_end_to_end(tmp_path):
     assert figures == pytest.approx(expected, abs=0.01)
 
 
+@pytest.mark.parametrize("gap, joined", [(0.5, False), (0.0, True)])
+def test_regulator_wake_must_start_in_retention(tmp_path, gap, joined):
+    phase = pwl((0, 0), (24.9, 0), (25, 1), (49.9, 1), (50, 2), (74.9, 2), (75, 3), (100, 3))
+    vout = pwl((0, 0.9), (100, 0.9))
+    g = np.full_like(TIME, 0.6)
+    gate_sw = g + pwl((0, gap), (25, gap), (25.1, 0), (100, 0))
+    write(tmp_path / "regulator.txt", "time", TIME, {"v(vout)": vout, "phase": phase, "gate_sw": gate_sw, "g": g})
+    result = run_post("regulator.py", tmp_path, "--names", "enable,wake,full,sleep", "--wakes", "wake")
+    figures = figures_of(result)
+    assert "dip_full_mv" in figures
+    if joined:
+        assert "dip_wake_mv" not in figures and "error_wake_mv" not in figures and "wake_dip_mv" not in figures
+        assert "already sits at G when the wake phase starts" in result.stderr
+    else:
+        assert figures["dip_wake_mv"] == pytest.approx(0, abs=1e-6)
+
+
 @pytest.mark.parametrize("names, message", [
     ("enable,wake,full", "3 phase names given but the run has 4"),
     ("enable,rest,full,sleep", "no phase is named wake"),

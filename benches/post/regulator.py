@@ -7,6 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError, read, report, transient
 
+JOIN_GAP = 0.03
+
 
 def phase_names(text):
     names = [name.strip() for name in text.split(",")]
@@ -18,14 +20,30 @@ def phase_names(text):
     return names
 
 
-def figures(names_text):
+def figures(names_text, wakes_text):
     names = phase_names(names_text)
     wave = read(report.run_folder() / "regulator.txt")
-    return transient.phase_errors(wave.real("time"), wave.real("v(vout)"), wave.real("phase"), names)
+    t = wave.real("time")
+    results = transient.phase_errors(t, wave.real("v(vout)"), wave.real("phase"), names)
+    if wakes_text:
+        gap = wave.real("gate_sw") - wave.real("g")
+        for name in phase_names(wakes_text):
+            if name not in names:
+                raise MeasureError(f"wake phase {name} is not one of the phases")
+            start = transient.phase_spans(t, wave.real("phase"))[names.index(name)][0]
+            if abs(gap[max(start - 1, 0)]) <= JOIN_GAP:
+                # Only this wake's figures are withheld, so that its rows find no figure and fail.
+                print(f"GATE_SW already sits at G when the {name} phase starts at {t[start] * 1e6:.6g} us, so "
+                      "the regulator is not in retention there and the run gives no figure for that wake",
+                      file=sys.stderr)
+                for figure in (f"dip_{name}_mv", f"error_{name}_mv", f"{name}_dip_mv"):
+                    results.pop(figure, None)
+    return results
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--names", required=True, help="one name per phase, comma separated, in order")
+    parser.add_argument("--wakes", default="", help="phases that must start in retention, comma separated")
     arguments = parser.parse_args()
-    report.main(lambda: figures(arguments.names))
+    report.main(lambda: figures(arguments.names, arguments.wakes))
