@@ -33,37 +33,37 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on this revision, which ends `SIGNOFF OPEN`. Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. "No figure" means that ngspice stopped before the run ended, mostly on the time step collapse named at node VREF (see `doc/failures.rst`).
+All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on this revision, which ends `SIGNOFF OPEN`. Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. "No figure" means that ngspice stopped before the run ended (see `doc/failures.rst`, "Time step collapse"), or that the post refused a run that does not show what the row asks for.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Quiescent current, 100 nA load (iq_idle) | at most 300 nA | 110 nA | tt, 1.32 V | met |
-| VOUT window, minimum to full load (vout_window) | at most 35 mV | 32.8 mV at seven runs | tt, retention | no figure at ss_cold, ss_hot and ff_room in retention, pending |
-| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 218 mV | ss_cold | met |
-| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 151 mV (117 to 151) | ff_room | missed, pending |
-| Loop phase margin (phase_margin) | at least 45 deg | 35.7 deg | ff_room, retention, minimum load | missed, no figure at ss_cold active, pending |
-| Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.888 V over 8 samples | ss_cold | 22 samples stop, pending |
-| Start-up to 2% of the settled VOUT (startup) | at most 300 us | 426 us | tt, minimum load | missed, no figure at three runs, pending |
-| Whole regulator, typical (function_typ) | at most 35 mV | no figure | tt | run stops, pending |
-| Whole regulator, every corner (function) | at most 35 mV | 31.0 mV at ff_room | | four corners stop, pending |
+| Quiescent current, 100 nA load (iq_idle) | at most 300 nA | 118 nA | tt, 1.32 V | met |
+| VOUT window, minimum to full load (vout_window) | at most 35 mV | 37.4 mV | tt, retention | missed, pending |
+| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 246 mV | ff_hot | met |
+| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 135 mV (100 to 135) | ff_hot, where the detector does not fire | met |
+| Loop phase margin (phase_margin) | at least 45 deg | 47.8 deg | ff_room, retention, minimum load | no figure at ss_cold, pending |
+| Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.887 V over 26 samples | ss_cold | 4 samples stop, pending |
+| Start-up to 2% of the settled VOUT (startup) | at most 300 us | 201 us | ss_cold, minimum load | met |
+| Whole regulator, typical (function_typ) | at most 35 mV | 23.5 mV | tt | met |
+| Whole regulator, every corner (function) | at most 35 mV | 58.3 mV | ff_hot, a release phase | missed, pending |
 | Model against transistors (model_undershoot) | at most 20 % | no model yet | | pending |
-| Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.34 dB | | missed, gates nothing |
-| Quiescent current, stretch (iq_stretch) | at most 150 nA | 110 nA | tt | met |
+| Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.30 dB | | missed, gates nothing |
+| Quiescent current, stretch (iq_stretch) | at most 150 nA | 118 nA | tt | met |
 
 Rows of our own, from the same run:
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| Droop detector firing, retention (droop_fire_retention) | at most 100 ns | 172 ns at ff_hot | missed, pending |
-| Droop detector firing, active (droop_fire_active) | at most 40 ns | 55.8 ns at ff_hot | missed, pending |
-| Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 4.4 uV | met |
-| Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 19.4 ns at tt | no figure at three corners, pending |
-| Wake during a ramp, dip (wake_ramp_dip) | at most 300 mV | 80 mV at tt | no figure at three corners, pending |
-| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 232 nA over 8 samples | 22 samples stop, pending |
+| Droop detector firing, retention (droop_fire_retention) | at most 100 ns | 153 ns at ss_hot | missed, pending |
+| Droop detector firing, active (droop_fire_active) | at most 40 ns | 54.8 ns at ss_hot | missed, pending |
+| Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 10 uV | met |
+| Start-up at 5 mA with RANGE pulled up (range_startup) | at most 300 us | 240 us at tt | no figure at ff_hot, pending |
+| Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 42.5 ns at ss_hot | no figure at tt and ss_cold, pending |
+| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 103 nA over 26 samples | 4 samples stop, pending |
 
-The other own rows (start-up with RANGE pulled up, every phase's dip in the regulator sequence, the second step after a release) are listed in `signoff/ldo.toml`, and those not met stand in `signoff/pending` with their figures.
+The regulator sequence's rows (every phase's dip and sag, the second step after a release) are listed in `signoff/ldo.toml`. Those met are the retention and active steps, the range entry and the 500 uA load in retention. Those not met stand in `signoff/pending` with their figures.
 
-Other figures of the same run: the detector pulls 0.8 to 1.5 pC from G by 80 ns in the active range, and the range block joins the nine segments 15 to 19 ns after RANGE falls. Output noise from .noise at the minimum load was 117 uVrms from 10 Hz to 100 kHz before the detector went in (`signoff sim signoff/ldo.toml noise --corner tt`, schematic), a bench that no row uses, so the full run leaves it out.
+A droop or a low VOUT now holds the active range until RANGE is released. So in the regulator and wake benches a 500 uA step or a loaded retention entry leaves the regulator active, and the posts withhold the wake figures of a wake that starts in the active range rather than report a wake that did not happen. Output noise from .noise at the minimum load was 117 uVrms from 10 Hz to 100 kHz before the detector went in (`signoff sim signoff/ldo.toml noise --corner tt`, schematic), a bench that no row uses, so the full run leaves it out.
 
 ## Using it
 
