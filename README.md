@@ -33,7 +33,7 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on this revision, which ends `SIGNOFF OPEN`. Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. "No figure" means that ngspice stopped before the run ended (see `doc/failures.rst`, "Time step collapse"), or that the post refused a run that does not show what the row asks for.
+All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on the commit "Pending list from the run after the merges", which ends `SIGNOFF OPEN` (only this README and the pending texts changed after it). Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. "No figure" means that ngspice stopped before the run ended (see `doc/failures.rst`, "Time step collapse"), or that the post refused a run that does not show what the row asks for.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
