@@ -233,16 +233,19 @@ def phase_errors(t, vout, phase, names):
     return figures
 
 
+def point_tails(t, phase):
+    """Start time, sample slice and last-tenth mask of each steady point of a stepped load."""
+    for first, stop in phase_spans(t, phase):
+        times = t[first:stop]
+        end = t[stop] if stop < len(t) else t[-1]
+        yield times[0], slice(first, stop), times >= end - 0.1 * (end - times[0])
+
+
 def steady_points(t, vout, ve, tail, phase):
     """Load regulation from a stepped load: each phase's last tenth is one steady point."""
     levels = []
     headroom = []
-    for first, stop in phase_spans(t, phase):
-        times = t[first:stop]
-        start = times[0]
-        end = t[stop] if stop < len(t) else t[-1]
-        window = slice(first, stop)
-        last = times >= end - 0.1 * (end - start)
+    for start, window, last in point_tails(t, phase):
         if np.count_nonzero(last) < 3:
             raise MeasureError(f"the point at {start * 1e6:.6g} us has fewer than 3 samples in its last tenth")
         levels.append(vout[window][last].mean())
@@ -268,14 +271,19 @@ def range_held(t, phase, asked, retain):
         return
     if not np.all(asked > 0.5):
         raise MeasureError("the requested range changes during the run")
-    for first, stop in phase_spans(t, phase)[1:]:
-        times = t[first:stop]
-        end = t[stop] if stop < len(t) else t[-1]
-        last = times >= end - 0.1 * (end - times[0])
-        if np.any(retain[first:stop][last] < 0.5):
+    for start, window, last in list(point_tails(t, phase))[1:]:
+        if np.any(retain[window][last] < 0.5):
             raise MeasureError(
                 f"retention was asked, but the regulator was in the active range at the point from "
-                f"{times[0] * 1e6:.6g} us, so this run gives no retention figure")
+                f"{start * 1e6:.6g} us, so this run gives no retention figure")
+
+
+JOIN_GAP = 0.03
+
+
+def segments_joined(gap):
+    """Whether GATE_SW minus G is within JOIN_GAP, so the nine segments are on G."""
+    return abs(gap) <= JOIN_GAP
 
 
 def detector_timing(t, iload, pulse, pull_current, budget_ns):

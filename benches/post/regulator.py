@@ -7,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError, read, report, transient
 
-JOIN_GAP = 0.03
-
 
 def phase_names(text):
     names = [name.strip() for name in text.split(",")]
@@ -24,14 +22,16 @@ def figures(names_text, wakes_text):
     names = phase_names(names_text)
     wave = read(report.run_folder() / "regulator.txt")
     t = wave.real("time")
-    results = transient.phase_errors(t, wave.real("v(vout)"), wave.real("phase"), names)
+    phase = wave.real("phase")
+    results = transient.phase_errors(t, wave.real("v(vout)"), phase, names)
     if wakes_text:
         gap = wave.real("gate_sw") - wave.real("g")
+        spans = transient.phase_spans(t, phase)
         for name in phase_names(wakes_text):
             if name not in names:
                 raise MeasureError(f"wake phase {name} is not one of the phases")
-            start = transient.phase_spans(t, wave.real("phase"))[names.index(name)][0]
-            if abs(gap[max(start - 1, 0)]) <= JOIN_GAP:
+            start = spans[names.index(name)][0]
+            if transient.segments_joined(gap[max(start - 1, 0)]):
                 # Only this wake's figures are withheld, so that its rows find no figure and fail.
                 print(f"GATE_SW already sits at G when the {name} phase starts at {t[start] * 1e6:.6g} us, so "
                       "the regulator is not in retention there and the run gives no figure for that wake",

@@ -8,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure import MeasureError, read, report, transient
 
 RANGE_LEVEL = 0.45
-JOIN_GAP = 0.03
 BEFORE = 5e-6
 TAIL = 5e-6
 
@@ -28,13 +27,13 @@ def wake_figures(t, vout, range_pin, gap, phase, number, name):
     edge_index, edge = transient.first_reach(t, range_pin, RANGE_LEVEL, rising=False, start=first)
     if edge_index is None or edge > end:
         raise MeasureError(f"RANGE does not fall in the {name} phase")
-    if abs(gap[edge_index]) <= JOIN_GAP:
+    if transient.segments_joined(gap[edge_index]):
         raise MeasureError(
             f"GATE_SW already sits at G when RANGE falls in the {name} phase, so the regulator "
             "is not in retention there and the run gives no wake figure")
-    join_index, join = transient.first_reach(t, np.abs(gap), JOIN_GAP, rising=False, start=edge_index)
+    join_index, join = transient.first_reach(t, np.abs(gap), transient.JOIN_GAP, rising=False, start=edge_index)
     if join_index is None or join > end:
-        raise MeasureError(f"GATE_SW never comes within {JOIN_GAP * 1e3:g} mV of G in the {name} phase")
+        raise MeasureError(f"GATE_SW never comes within {transient.JOIN_GAP * 1e3:g} mV of G in the {name} phase")
 
     level = transient.average(t, vout, edge - BEFORE, edge)
     _, after = transient.segment(t, vout, edge, end)
