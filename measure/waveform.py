@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-SCALES = ("time", "frequency")
+SCALES = ("time", "frequency", "v-sweep")
 
 
 class MeasureError(Exception):
@@ -112,7 +112,7 @@ def column_groups(path, header):
     if scale not in SCALES:
         if is_number(scale):
             raise MeasureError(f"{path}: no header line of names (was wr_vecnames set?)")
-        raise MeasureError(f"{path}: first column is '{scale}', expected time or frequency")
+        raise MeasureError(f"{path}: first column is '{scale}', expected time, frequency or v-sweep")
 
     groups = []
     index = 1

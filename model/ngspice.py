@@ -1,0 +1,79 @@
+"""Block decks run through ngspice in the command bench's folder."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from measure import read
+
+# A small block deck runs in seconds; one that runs for minutes has lost its way.
+DECK_MINUTES = 10
+
+FAILURES = ("timestep too small", "simulation(s) aborted", "error on line", "unable to find definition",
+            "doanalyses", "no convergence", "singular matrix")
+
+
+class SimulationError(Exception):
+    """A block simulation that ran badly or wrote no output."""
+
+
+class Corner:
+    """The corner of this run, as signoff sets it for a command bench."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        try:
+            self.name = environment["SIGNOFF_CORNER"]
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.iload_min = float(environment["SIGNOFF_ILOAD_MIN"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set; the model bench runs under signoff") from None
+        except ValueError as error:
+            raise SimulationError(f"a corner setting is not a number: {error}") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+    def preamble(self, title):
+        return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+
+
+def instance(netlist_text, subckt, name):
+    """One instance line of a subcircuit in the netlist, split into fields."""
+    body = re.search(rf"^\.subckt\s+{subckt}\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise SimulationError(f"the netlist has no subcircuit {subckt}")
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == name.lower():
+            return fields
+    raise SimulationError(f"subcircuit {subckt} has no instance {name}")
+
+
+def run(corner, name, deck, outputs):
+    """Run one deck in the corner's folder and read the waveforms it writes."""
+    folder = corner.folder / "blocks"
+    folder.mkdir(exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=DECK_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran longer than {DECK_MINUTES} minutes") from None
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    log.write_text(result.stdout + result.stderr)
+    text = log.read_text().lower()
+    for failure in FAILURES:
+        if failure in text:
+            raise SimulationError(f"{name}: ngspice says '{failure}' (see {log})")
+    if result.returncode:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    return [read(folder / output) for output in outputs]
