@@ -26,6 +26,7 @@ def fit_parameters(corner):
     p.update(blocks.pass_device(corner))
     p.update(blocks.fold(corner, corner.iload_min / p["replica_ratio"], FULL_LOAD / p["replica_ratio"]))
     p.update(blocks.dynamic_bias(corner, netlist))
+    p.update(blocks.excess_path(corner, netlist))
     p.update(blocks.detector(corner))
     p["c_stage"] = p["c_stage_couple"] / p.pop("stage_ratio")
     return check(p)
@@ -53,11 +54,12 @@ def transistor_step(corner):
     (wave,) = run(corner, "step", text, ["step.txt"])
     t = wave.real("time")
     vout = wave.real("v(vout)")
-    figures = transient.step_response(t, vout, wave.real("iload"))
+    # The undershoot alone, so that a run that never settles afterwards still gives its droop.
     start, _, fall, _ = transient.load_edges(t, wave.real("iload"))
-    high = (t >= start) & (t <= fall)
-    lowest = t[high][np.argmin(vout[high])] - start
-    return figures["undershoot_mv"], lowest
+    before = transient.average(t, vout, start - transient.LEVEL_WINDOW, start)
+    times, during = transient.segment(t, vout, start, fall)
+    lowest = int(np.argmin(during))
+    return (before - during[lowest]) * 1e3, times[lowest] - start
 
 
 def figures():

@@ -193,69 +193,89 @@ def renamed(netlist_text, subckt, name, new_name, nodes):
 
 
 def dynamic_bias(corner, netlist_text):
-    """MD coupled to a falling VOUT, then G swept down while MD's excess lasts.
-
-    Copies of MC2 and the fold's sink sit on F, so that the fold's share reaches G
-    through the cascode as it does in the regulator, with its limit at low VBC2.
-    """
+    """MD coupled to a falling VOUT: its law, its coupling and R x Cc."""
     vdd = corner.vdd
-    droop = 0.35
-    gate_idle = vdd - 0.35
+    droop = 0.5
     md = ids("xdyn.xmd", "pmos")
-    boost = ids("xdyn.xmbst", "pmos")
-    cascode = ids("xmc2c", "nmos")
     # a 20 mV step gives R x Cc at the bias point, then the large droop starts at 80 us
     deck = (corner.preamble("model block: dynamic bias") + BIAS +
-            renamed(netlist_text, "ldo_fvf", "XMC2", "XMC2C", [("G", "g"), ("VBC2", "vbc2"), ("F", "f"), ("VSS", "0")]) + "\n" +
-            renamed(netlist_text, "ldo_fvf", "XMIF", "XMIFC", [("F", "f"), ("NB", "nb"), ("VSS", "0"), ("VSS", "0")]) + "\n" +
-            f"VIN vin 0 {vdd}\nVG g 0 pwl(0 {gate_idle:.4f} 83u {gate_idle:.4f} 103u 0.15)\n"
+            f"VIN vin 0 {vdd}\nVF f 0 0.4\nVG g 0 {vdd - 0.35:.4f}\n"
             f"VO vout 0 pwl(0 {VREF} 1u {VREF} 1.01u {VREF - SMALL_STEP} 81u {VREF - SMALL_STEP} "
-            f"81.2u {VREF - SMALL_STEP - droop} 141u {VREF - SMALL_STEP - droop})\n"
+            f"81.2u {VREF - SMALL_STEP - droop} 83u {VREF - SMALL_STEP - droop})\n"
             "XDYN vin 0 vout f g nb vin 0 vin ldo_dynbias\n" +
-            CONTROL + f"save v(vout) v(g) v(xdyn.vd) {md} {boost} {cascode}\ntran 1n 141u 0 5n\n"
-            f"let imd = abs({md})\nlet iboost = abs({boost})\nlet icascode = abs({cascode})\n"
-            f"let vgate = v(xdyn.vd) - {vdd}\n"
-            "wrdata dynamic_bias.txt v(vout) v(g) vgate imd iboost icascode\n.endc\n.end\n")
+            CONTROL + f"save v(vout) v(xdyn.vd) {md}\ntran 1n 83u 0 5n\n"
+            f"let imd = abs({md})\nlet vgate = v(xdyn.vd) - {vdd}\n"
+            "wrdata dynamic_bias.txt v(vout) vgate imd\n.endc\n.end\n")
     (wave,) = run(corner, "dynamic_bias", deck, ["dynamic_bias.txt"])
     t = wave.scale
-    vout, vg, vgate, imd = wave.real("v(vout)"), wave.real("v(g)"), wave.real("vgate"), wave.real("imd")
-    iboost, icascode = wave.real("iboost"), wave.real("icascode")
+    vout, vgate, imd = wave.real("v(vout)"), wave.real("vgate"), wave.real("imd")
     start = t < 0.95e-6
     small = (t > 1.05e-6) & (t < 80.9e-6)
-    idle = (t > 79e-6) & (t < 80.95e-6)
     falling = (t > 81.0e-6) & (t < 81.2e-6)
-    held = (t > 80e-6) & (t < 83e-6)
-    sweep = (t > 83.2e-6) & (t < 103e-6)
+    droop_phase = t > 80e-6
 
     deviation = vgate[small] - vgate[start].mean()
     decaying = np.abs(deviation) > 0.1 * np.abs(deviation).max()
     slope, _ = fit.straight_line(t[small][decaying], np.log(np.abs(deviation[decaying])))
     couple, _ = fit.straight_line(vout[falling], vgate[falling])
-
-    thermal = thermal_voltage(corner.temp)
-    md_law = fit.pass_device(-vgate[held], np.full(held.sum(), 0.7), imd[held], thermal,
-                             floor=1e-9, output_slopes=np.array([0.0]))
-
-    # fold share, linear until the cascode runs out of headroom
-    fold_extra = icascode - icascode[idle].mean()
-    i_fold_max = float(icascode[held].max())
-    linear = held & (fold_extra > 0.05 * fold_extra[held].max()) & (fold_extra < 0.5 * fold_extra[held].max())
-    k_excess, intercept = fit.straight_line(imd[linear], fold_extra[linear])
-    i_sub = -intercept / k_excess
-
-    # MBST: when it turns on against MD's excess, then how much it draws against G
-    excess = np.maximum(imd - i_sub, 1e-15)
-    _, log_i_on, width = fit.logistic(np.log(excess[held]), iboost[held])
-    if iboost[sweep].min() < 0.5 * iboost[held].max():
-        boost_law = fit.pass_device(vg[sweep], vg[sweep], iboost[sweep], thermal, floor=1e-8,
-                                    output_slopes=np.array([0.0]))
-    else:
-        raise SimulationError("MBST does not weaken as G falls, so its law against G cannot be read")
+    md_law = fit.pass_device(-vgate[droop_phase], np.full(droop_phase.sum(), 0.7), imd[droop_phase],
+                             thermal_voltage(corner.temp), floor=1e-10, output_slopes=np.array([0.0]))
     return {"k_couple": couple, "tau_couple": -1.0 / slope, "vsg_md": -float(vgate[start].mean()),
             "i_specific_md": md_law["i_specific"], "v_threshold_md": md_law["v_threshold"],
-            "n_md": md_law["n_pass"], "i_sub": i_sub, "k_excess": k_excess, "i_fold_max": i_fold_max,
-            "log_i_on": log_i_on, "boost_width": width, "i_specific_boost": boost_law["i_specific"],
-            "v_threshold_boost": boost_law["v_threshold"], "n_boost": boost_law["n_pass"]}
+            "n_md": md_law["n_pass"]}
+
+
+def excess_path(corner, netlist_text):
+    """MD's excess path driven by a current: the subtractor, the fold's share through MC2 and the boost on G.
+
+    Copies of the devices from XD onwards take a current ramp in place of MD's excess,
+    so their laws are read over the whole range whatever MD gives. After the ramp G is
+    swept down with the boost fully on.
+    """
+    vdd = corner.vdd
+    gate_idle = vdd - 0.35
+    top = 20e-6
+    copies = [
+        ("ldo_dynbias", "XMSUB", [("XD", "xsub"), ("NB", "nb"), ("VSS", "0"), ("VSS", "0")]),
+        ("ldo_dynbias", "XMXD", [("XD", "xd"), ("XD", "xd"), ("VSS", "0"), ("VSS", "0")]),
+        ("ldo_dynbias", "XMXK", [("F", "f"), ("XD", "xd"), ("VSS", "0"), ("VSS", "0")]),
+        ("ldo_dynbias", "XMXP", [("XDB", "xdb"), ("XD", "xd"), ("VIN", "vin"), ("VIN", "vin")]),
+        ("ldo_dynbias", "XMXN", [("XDB", "xdb"), ("XD", "xd"), ("VSS", "0"), ("VSS", "0")]),
+        ("ldo_dynbias", "XMBST", [("G", "g"), ("XDB", "xdb"), ("VSS", "0"), ("VIN", "vin")]),
+        ("ldo_fvf", "XMC2", [("G", "gf"), ("VBC2", "vbc2"), ("F", "f"), ("VSS", "0")]),
+        ("ldo_fvf", "XMIF", [("F", "f"), ("NB", "nb"), ("VSS", "0"), ("VSS", "0")]),
+    ]
+    devices = "\n".join(renamed(netlist_text, subckt, name, name + "C", nodes) for subckt, name, nodes in copies)
+    boost = ids("xmbstc", "pmos")
+    cascode = ids("xmc2c", "nmos")
+    deck = (corner.preamble("model block: excess path of the dynamic bias") + BIAS + devices + "\n" +
+            f"VIN vin 0 {vdd}\nVSUB xsub 0 0.4\nVGF gf 0 {gate_idle:.4f}\n"
+            f"VG g 0 pwl(0 {gate_idle:.4f} 21u {gate_idle:.4f} 41u 0.1)\n"
+            f"IX 0 xd pwl(0 0 1u 0 21u {top})\n" +
+            CONTROL + f"save v(g) i(vsub) {boost} {cascode}\ntran 2n 41u 0 20n\n"
+            f"let isub = abs(i(vsub))\nlet iboost = abs({boost})\nlet icascode = abs({cascode})\n"
+            "wrdata excess_path.txt v(g) isub iboost icascode\n.endc\n.end\n")
+    (wave,) = run(corner, "excess_path", deck, ["excess_path.txt"])
+    t = wave.scale
+    vg, iboost, icascode = wave.real("v(g)"), wave.real("iboost"), wave.real("icascode")
+    iexcess = np.interp(t, [0.0, 1e-6, 21e-6], [0.0, 0.0, top])
+    ramp = (t > 1.0e-6) & (t < 21e-6)
+    sweep = (t > 21.2e-6) & (t < 41e-6)
+    idle = t < 0.9e-6
+
+    fold_extra = icascode - icascode[idle].mean()
+    top_fold = fold_extra[ramp].max()
+    linear = ramp & (fold_extra > 0.05 * top_fold) & (fold_extra < 0.5 * top_fold)
+    k_excess, _ = fit.straight_line(iexcess[linear], fold_extra[linear])
+    _, log_i_on, width = fit.logistic(np.log(np.maximum(iexcess[ramp], 1e-15)), iboost[ramp])
+    if not iboost[sweep].min() < 0.5 * iboost[ramp].max():
+        raise SimulationError("MBST does not weaken as G falls, so its law against G cannot be read")
+    boost_law = fit.pass_device(vg[sweep], vg[sweep], iboost[sweep], thermal_voltage(corner.temp), floor=1e-8,
+                                output_slopes=np.array([0.0]))
+    return {"i_sub": float(wave.real("isub")[idle].mean()), "k_excess": k_excess,
+            "i_fold_max": float(icascode[ramp].max()), "log_i_on": log_i_on, "boost_width": width,
+            "i_specific_boost": boost_law["i_specific"], "v_threshold_boost": boost_law["v_threshold"],
+            "n_boost": boost_law["n_pass"]}
 
 
 def detector(corner):

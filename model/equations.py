@@ -18,8 +18,9 @@ with
                                                           drawn from VOUT up to the fold's sink
     I_MD    = I_S,MD F((VSG_MD,0 - vd - V_T,MD) / n_MD)        MD in saturation, its gate coupled through Cc
     I_X     = max(0, I_MD - I_sub)                         MD's excess over its subtractor
-    I_down  = min(max(0, I_F,0 + a_F I_R + k_X I_X - I_MC1), I_MC2,max)   fold through MC2
-    I_up    = I_GL,0 + a_G I_R + min(k_PU max(0, I_MC1 - I_SR,0 - a_SR I_R), I_PU,max)
+    I_down  = min(max(0, I_F,0 + a_F I_R + k_X I_X - I_MC1), I_MC2,max) H(vg)     fold through MC2
+    I_up    = (I_GL,0 + a_G I_R + min(k_PU max(0, I_MC1 - I_SR,0 - a_SR I_R), I_PU,max)) H(VIN - vg)
+    H(v)    = 1 - exp(-v / Vt)                                 headroom of a weakly inverted device
     I_boost = I_S,B F((vg - V_T,B) / n_B) / (1 + exp(-(ln I_X - ln I_on) / w))
                                                           MBST, source on G, once XD trips its inverter
     I_pull  = fired(t - t_d) I_P (1 - exp(-vg / V_P))       detector's pull on G
@@ -51,6 +52,11 @@ def scalar_pass(p, vsg, vsd):
     forward = math.log1p(math.exp(min(pinch / two_vt, 200.0))) ** 2
     reverse = math.log1p(math.exp(min((pinch - vsd) / two_vt, 200.0))) ** 2
     return p["i_specific"] * (forward - reverse) * (1 + p["lambda_pass"] * vsd)
+
+
+def headroom(voltage, thermal):
+    """Drain factor of a device in weak inversion, which stops as its drain reaches its source."""
+    return -math.expm1(-max(voltage, 0.0) / thermal)
 
 
 class Regulator:
@@ -88,10 +94,10 @@ class Regulator:
             i_boost = strength / (1 + math.exp(-(math.log(i_excess) - p["log_i_on"]) / p["boost_width"]))
 
         i_sink = p["i_fold"] + p["a_fold"] * i_replica + p["k_excess"] * i_excess
-        i_down = min(max(0.0, i_sink - i_mc1), p["i_fold_max"])
+        i_down = min(max(0.0, i_sink - i_mc1), p["i_fold_max"]) * headroom(vg, vt)
         i_up = (p["i_load_g"] + p["a_load_g"] * i_replica
                 + min(p["k_release"] * max(0.0, i_mc1 - p["i_release"] - p["a_release"] * i_replica),
-                      p["i_release_max"]))
+                      p["i_release_max"])) * headroom(vin - vg, vt)
 
         i_stage = p["i_stage"] * math.exp(min(-vs / (p["n_stage"] * vt), 60.0))
         i_pull = 0.0

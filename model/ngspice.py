@@ -10,7 +10,7 @@ from measure import read
 # A small block deck runs in seconds; one that runs for minutes has lost its way.
 DECK_MINUTES = 10
 
-FAILURES = ("timestep too small", "simulation(s) aborted", "error on line", "unable to find definition",
+FAILURES = ("error:", "timestep too small", "simulation(s) aborted", "error on line", "unable to find definition",
             "doanalyses", "no convergence", "singular matrix")
 
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .equations import Regulator, scalar_pass
+from .equations import Regulator, headroom, scalar_pass
 
 STEP_START = 0.1e-6
 TIME_STEP = 20e-12
@@ -35,11 +35,14 @@ def idle(parameters, i_load):
     vout = p["vout_0"]
     i_replica = i_load / p["replica_ratio"]
     # The EA moves VCTRL until G's load and the fold balance, which sets MC1's current.
-    i_mc1 = p["i_fold"] + p["a_fold"] * i_replica - p["i_load_g"] - p["a_load_g"] * i_replica
-    if not i_mc1 > 0:
-        raise ModelError(f"G's load ({p['i_load_g']:.3g} A) exceeds the fold's sink, so MC1 has no idle current")
+    vg = gate_for(p, i_load, vout)
+    for _ in range(2):
+        load_g = (p["i_load_g"] + p["a_load_g"] * i_replica) * headroom(p["vin"] - vg, p["thermal"])
+        i_mc1 = p["i_fold"] + p["a_fold"] * i_replica - load_g / headroom(vg, p["thermal"])
+        if not i_mc1 > 0:
+            raise ModelError(f"G's load ({load_g:.3g} A) exceeds the fold's sink, so MC1 has no idle current")
+        vg = gate_for(p, i_load + i_mc1, vout)
     p["i_mc1"] = i_mc1
-    vg = gate_for(p, i_load + i_mc1, vout)
     return p, vout, vg
 
 
