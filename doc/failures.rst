@@ -405,3 +405,66 @@ point, both sides at 0.52 V, and a transient from there stays put. Nodesets
 did not move it. Benches that start enabled now hold forced low through the
 operating point with .ic, which ngspice releases when the transient starts.
 
+
+Model release pull-up fitted against the clamped MC1
+----------------------------------------------------
+With G held by a source in the fold's block simulation, MC1's current
+cannot pass the fold's sink, so it flattens near 20 nA above 0.95 V while
+the release pull-up keeps growing. A straight line of the pull-up against
+that current gave a gain of 1135 instead of about ten. The pull-up is
+driven by MC1's copy XMSR, which is not clamped, so the fit now takes
+MC1's exponential from below half the sink and extrapolates it.
+
+Model fold without MC2's limit
+------------------------------
+The first model read the fold's share with F held at 0.4 V, so it passed
+tens of microamps at every corner. At ff_hot the model's VOUT recovered to
+0.78 V after the first pulse while the transistors slid to 0.665 V by the
+end of the ramp, an error of 22.8 %. MC2 can pass only about 1 uA there,
+since VBC2 is 0.10 V (see "Fold collapse at ff and 70 C at full load").
+A copy of MC2 on F now carries the fold's share in the block simulation,
+and the model limits the fold to what it carried. The error at ff_hot
+fell to about 14 %.
+
+Model boost read at one level of G
+----------------------------------
+MBST's source is G itself, so its current falls as G falls. Read with G
+held 0.35 V below VIN it gave 29 uA, where the step has G near 0.7 V and
+MBST gives about 1 uA at ff_hot. The block simulation now sweeps G down
+with the boost on and fits MBST's law against G.
+
+Model detector trip read from D1's middle
+-----------------------------------------
+The model first took the trip current where D1 crossed the middle of its
+swing and the delay from there to DROOP. In the ff_hot step D1 sat near
+its middle for hundreds of nanoseconds during the slow part of the droop
+without firing. The trip current and the delay are now the pair that
+makes droops of 2 and 5 mV/ns fire at the same stage current.
+
+Model excess path read only through MD
+--------------------------------------
+With MD drawn ten times too long (the planted fault) MD's excess never
+reached the boost's turn-on in the block simulation, and the fit stopped
+with no points to read. The devices from XD onwards are now copied into a
+deck of their own and driven by a current ramp to 20 uA, so their laws are
+read whatever MD gives.
+
+Model line step drove G above VIN
+---------------------------------
+A VIN step of 240 mV in 1 us first lifted the model's VOUT by 3 V, since
+the release pull-up went on pushing G past VIN. G's load and the pull-ups
+are PMOS from VIN, and in weak inversion their current stops as the drain
+reaches the source. The model now scales them by 1 - exp(-(VIN - G) / Vt),
+and the pulls on G by the same factor of G.
+
+Model detector release read from a held droop
+---------------------------------------------
+The model's pulse ends when the first stage's current falls back through
+the trip. At tt the transistors' pulse lasts 59 ns against the model's
+45 ns, so the model recovers from the first dip more slowly. A release
+delay read from the detector block, where VOUT is held low after the
+droop, came out at 318 ns at tt and 16 ns at ff_hot, since a held droop
+keeps D1 near its trip. It lengthened the model's pulse to 350 ns at tt
+and moved the error at ff_hot from 14.4 to 17 %, so we took it out. The
+pulse's end depends on how fast VOUT comes back, which the model's first
+stage alone does not carry.
