@@ -9,7 +9,7 @@ retention := $(if $(filter retention,$(RANGE)),1,0)
 # The venv that .ci/run makes, with numpy and pytest for the post scripts, comes first when present.
 export PATH := $(CURDIR)/build/ci/venv/bin:$(PATH)
 
-.PHONY: typ corners mc unit test pass-sweep
+.PHONY: typ corners mc unit test pass-sweep datasheet
 
 typ:
 	signoff sim $(CONFIG) startup step loop noise regulator -j $(JOBS) --corner tt
@@ -29,3 +29,9 @@ test: unit
 
 pass-sweep:
 	$(PYTHON) scripts/pass_sweep.py
+
+# matplotlib goes into the venv that .ci/run makes, as the rest of the project needs no plots.
+datasheet:
+	test -x build/ci/venv/bin/python || python3 -m venv build/ci/venv
+	build/ci/venv/bin/pip install --quiet --disable-pip-version-check numpy matplotlib
+	build/ci/venv/bin/python scripts/datasheet.py

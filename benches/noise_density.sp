@@ -14,6 +14,9 @@ ILOAD vout 0 {iload_min}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let vout_op_v = v(vout)
+print vout_op_v
 alter VIN ac = 1
 noise v(vout) VIN dec 20 10 100k
 let noise_uvrms = onoise_total*1e6

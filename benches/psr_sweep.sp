@@ -15,6 +15,9 @@ ILOAD vout 0 {iload_min + fullload*(full - iload_min)}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let vout_op_v = v(vout)
+print vout_op_v
 alter VIN ac = 1
 ac dec 20 10 10meg
 let psr_db = db(v(vout))

@@ -1,0 +1,675 @@
+farthing-rail datasheet
+=======================
+
+farthing-rail is a linear regulator hard macro on IHP SG13G2 for a
+microcontroller's always-on domain. It makes 0.9 V from a 1.08 to 1.32 V
+rail over 0 to 70 C, and at idle it draws a little over 100 nA of ground
+current. It needs no capacitor of its own. The domain's 50 pF of cap_cmim
+decoupling is the only output capacitance, and every figure here is taken
+with it. RANGE selects the active range (up to 5 mA, all ten pass segments)
+or the retention range (up to 500 uA, one segment).
+
+The core is a flipped-voltage follower with hybrid biasing. An adaptive
+replica raises its bias in proportion to the load, a dynamic-bias device
+turns an output droop into extra drive on the pass gate, and a droop
+detector pulls the pass gate down within tens of nanoseconds of a fast load
+step. A slow error amplifier trims the DC level. The design is described in
+``doc/design.rst``.
+
+Every figure in this datasheet comes from the schematic (hand-written
+netlists with the kit's models, junction areas and estimated wire loads).
+Nothing is drawn or extracted yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 18 60
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 1.08 to 1.32 V
+     - input rail
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VOUT
+     - output
+     - 0.9 V
+     - regulated always-on domain
+   * - VREF
+     - input
+     - 0.9 V
+     - reference, a gate load only after start-up
+   * - IBIAS
+     - input
+     - 10 nA into the pin
+     - bias current from the chip's reference
+   * - EN
+     - input
+     - VIN logic
+     - 1 regulates, 0 turns the pass device and every bias off
+   * - RANGE
+     - input
+     - VOUT logic
+     - 0 selects the active range (5 mA), 1 the retention range (500 uA)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - VIN
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Load current, active range
+     - minimum load
+     -
+     - 5
+     - mA
+   * - Load current, retention range
+     - minimum load
+     -
+     - 500
+     - uA
+   * - Minimum load
+     - 0.1
+     -
+     - 2
+     - uA, 100 nA at 0 and 27 C, 2 uA at 70 C (the domain's own leakage)
+   * - Output capacitance
+     -
+     - 50
+     -
+     - pF of cap_cmim, the domain's decoupling
+   * - VREF
+     -
+     - 0.9
+     -
+     - V, characterised through 100 kOhm and 1 pF
+   * - IBIAS
+     -
+     - 10
+     -
+     - nA into the pin, characterised through 10 GOhm and 1 pF
+   * - EN and RANGE drive
+     -
+     -
+     -
+     - characterised through 10 kOhm with real edges
+
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
+70 C), ff_room (1.32 V, 27 C) and ff_hot (1.32 V, 70 C), with slow and
+fast resistors and capacitors at the slow and fast corners.
+
+Operation
+---------
+
+EN starts the regulator once VIN is up. RANGE may be left to the unpowered
+domain during start-up, since the retention range is taken only after
+READY. When EN rises, the
+bias comes up, a pull-down on the pass gate ramps VOUT through the
+compensation capacitor, and the error amplifier is preset through a replica
+so that VOUT lands at VREF. READY then hands the loop over to VOUT. VOUT is
+within 2 % of its settled value in 85 to 201 us at the minimum load and in
+89 to 140 us at 5 mA (characteristics below). Start-up is characterised
+with VIN already up. A start-up with EN tied to a rising VIN has not been
+simulated.
+
+In the active range all ten pass segments follow the pass gate G, and a
+load step from the minimum load to 5 mA in 1 us dips VOUT by at most about
+250 mV. In the retention range nine segments are parked at VIN and the
+replica switches with them, and a 500 uA step dips VOUT by at most about
+135 mV. Releasing the load overshoots by about 170 to 270 mV, and VOUT is
+back in the window within about 90 us.
+
+Raising RANGE enters retention only once READY is set and VOUT is good.
+Lowering it wakes all ten segments within tens of nanoseconds, so the domain
+may begin to ramp its load as soon as it lowers RANGE. A droop that fires
+the detector, or a VOUT that sags below about 70 mV under the target,
+forces the active range, and the regulator then stays active until the
+domain lowers RANGE and raises it again. The domain should therefore read
+retention as a request and not assume it is in force after a disturbance.
+Load climbs in retention must be slow. At tt a climb from the minimum load
+to 500 uA in 50 us already leaves VOUT low enough to force the active range
+(``doc/design.rst``, "Range and enable").
+
+Characteristics
+---------------
+
+Each row gives the least, the typical (tt) and the largest figure over the
+runs named in its Run column, from the schematic. Runs counts the runs that
+gave a figure. A run gives none when ngspice stopped (the time step
+collapse in ``doc/failures.rst``) or when the post refused a run that does
+not show what the row asks for. The tables are written by ``make
+datasheet``.
+
+.. begin generated characteristics
+
+.. list-table:: Characteristics, schematic
+   :header-rows: 1
+   :widths: 30 20 8 8 8 7 7 5
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Runs
+     - Run
+   * - Ground current, 100 nA load
+     - tt, VIN 1.08 and 1.32 V, both ranges
+     - 109
+     -
+     - 118
+     - nA
+     - 4 of 4
+     - S
+   * - Ground current, 2 uA load
+     - ss_hot and ff_hot, VIN 1.08 and 1.32 V, both ranges
+     - 93.7
+     -
+     - 223
+     - nA
+     - 8 of 8
+     - D
+   * - VOUT error from 0.9 V, minimum to full load
+     - active
+     - 19.4
+     - 30.5
+     - 30.5
+     - mV
+     - 5 of 5
+     - S
+   * - VOUT error from 0.9 V, minimum to full load
+     - retention
+     - 15.3
+     - 37.4
+     - 37.4
+     - mV
+     - 5 of 5
+     - S
+   * - Undershoot, minimum load to 5 mA in 1 us
+     - active
+     - 188
+     - 208
+     - 246
+     - mV
+     - 5 of 5
+     - S
+   * - Undershoot, minimum load to 500 uA in 1 us
+     - retention
+     - 99.8
+     - 122
+     - 135
+     - mV
+     - 5 of 5
+     - S
+   * - Overshoot on release, 5 mA to minimum load in 1 us
+     - active
+     - 177
+     - 186
+     - 265
+     - mV
+     - 5 of 5
+     - S
+   * - Overshoot on release, 500 uA to minimum load in 1 us
+     - retention
+     - 172
+     - 209
+     - 209
+     - mV
+     - 5 of 5
+     - S
+   * - Release to VOUT within 0.9 V +- 35 mV
+     - active
+     - 23.2
+     - 65.3
+     - 86
+     - us
+     - 5 of 5
+     - S
+   * - Release to VOUT within 0.9 V +- 35 mV
+     - retention
+     - 6.88
+     - 31.1
+     - 81
+     - us
+     - 5 of 5
+     - S
+   * - Droop detector firing after the ramp starts
+     - active, 5 mA in 1 us
+     - 47.5
+     - 49.2
+     - 54.8
+     - ns
+     - 5 of 5
+     - S
+   * - Droop detector firing after the ramp starts
+     - retention, 500 uA in 1 us
+     - 132
+     - 135
+     - 153
+     - ns
+     - 4 of 5
+     - S
+   * - Phase margin, least of five loads and two probes
+     - active
+     - 51
+     - 51
+     - 74.1
+     - deg
+     - 4 of 5
+     - S
+   * - Phase margin, least of five loads and two probes
+     - retention
+     - 47.8
+     - 51
+     - 74.1
+     - deg
+     - 4 of 5
+     - S
+   * - Start-up, EN to VOUT within 2 %
+     - minimum load
+     - 84.8
+     - 117
+     - 201
+     - us
+     - 5 of 5
+     - S
+   * - Start-up, EN to VOUT within 2 %
+     - 5 mA
+     - 89.1
+     - 113
+     - 140
+     - us
+     - 5 of 5
+     - S
+   * - Supply rejection at 1 kHz
+     - 5 mA, active
+     - -28.4
+     - -27
+     - -1.65
+     - dB
+     - 5 of 5
+     - S
+   * - Supply rejection at 1 MHz
+     - 5 mA, active
+     - 0.187
+     - 0.303
+     - 0.303
+     - dB
+     - 5 of 5
+     - S
+   * - Output noise, 10 Hz to 100 kHz
+     - minimum load, active
+     - 110
+     - 119
+     - 151
+     - uVrms
+     - 4 of 5
+     - D
+   * - Output noise, 10 Hz to 100 kHz
+     - minimum load, retention
+     - 110
+     - 119
+     - 143
+     - uVrms
+     - 4 of 5
+     - D
+   * - RANGE falling to all ten segments on G
+     - wake during a ramp to 5 mA
+     - 12.2
+     -
+     - 42.5
+     - ns
+     - 3 of 5
+     - S
+   * - VOUT dip on a wake
+     - wake during a ramp to 5 mA
+     - 72.3
+     -
+     - 139
+     - mV
+     - 3 of 5
+     - S
+   * - VOUT peak on VIN 1.08 to 1.32 V in 1 us
+     - minimum load, active
+     - 213
+     - 280
+     - 280
+     - mV
+     - 5 of 5
+     - D
+   * - VOUT peak on VIN 1.08 to 1.32 V in 1 us
+     - minimum load, retention
+     - 226
+     -
+     - 299
+     - mV
+     - 4 of 5
+     - D
+   * - VOUT peak on VIN 1.32 to 1.08 V in 1 us
+     - minimum load, active
+     - -233
+     - -118
+     - -66
+     - mV
+     - 5 of 5
+     - D
+   * - VOUT peak on VIN 1.32 to 1.08 V in 1 us
+     - minimum load, retention
+     - -229
+     -
+     - -92.5
+     - mV
+     - 4 of 5
+     - D
+   * - VIN rise to VOUT back within 35 mV
+     - minimum load, active
+     - 32.7
+     - 167
+     - 294
+     - us
+     - 5 of 5
+     - D
+   * - VIN rise to VOUT back within 35 mV
+     - minimum load, retention
+     - 37.5
+     -
+     - 147
+     - us
+     - 3 of 5
+     - D
+   * - VIN fall to VOUT back within 35 mV
+     - minimum load, active
+     - 88.4
+     - 399
+     - 470
+     - us
+     - 5 of 5
+     - D
+   * - VIN fall to VOUT back within 35 mV
+     - minimum load, retention
+     - 130
+     -
+     - 209
+     - us
+     - 4 of 5
+     - D
+   * - Largest settled error, whole-regulator sequence
+     - enable, ranges, load steps
+     - 23.5
+     - 23.5
+     - 58.3
+     - mV
+     - 5 of 5
+     - S
+   * - VOUT at 5 mA, 30 mismatch samples
+     - ss_cold, VIN 1.08 V
+     - 0.887
+     -
+     - 0.898
+     - V
+     - 26 of 30
+     - S
+
+S is ``signoff run signoff/ldo.toml`` on commit 33f967e. D is ``make datasheet`` (``python3 scripts/datasheet.py``) on commit a88e22c with uncommitted changes. These runs gave no figure:
+
+- Droop detector firing after the ramp starts (retention, 500 uA in 1 us): ff_hot_retention_1: the detector did not fire
+- Phase margin, least of five loads and two probes (active): ss_cold_retention_0: no operating point
+- Phase margin, least of five loads and two probes (retention): ss_cold_retention_1: no operating point
+- Output noise, 10 Hz to 100 kHz (minimum load, active): ss_cold_retention_0.0: the operating point has VOUT at 0.24 V
+- Output noise, 10 Hz to 100 kHz (minimum load, retention): ss_cold_retention_1.0: the operating point has VOUT at 0.253 V
+- RANGE falling to all ten segments on G (wake during a ramp to 5 mA): ss_cold: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase; tt: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase
+- VOUT dip on a wake (wake during a ramp to 5 mA): ss_cold: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase; tt: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase
+- VOUT peak on VIN 1.08 to 1.32 V in 1 us (minimum load, retention): tt_retention_1.0: ngspice stopped at 511 us (time step too small)
+- VOUT peak on VIN 1.32 to 1.08 V in 1 us (minimum load, retention): tt_retention_1.0: ngspice stopped at 511 us (time step too small)
+- VIN rise to VOUT back within 35 mV (minimum load, retention): ss_cold_retention_1.0: VOUT is not back within 35 mV by the next edge; tt_retention_1.0: ngspice stopped at 511 us (time step too small)
+- VIN fall to VOUT back within 35 mV (minimum load, retention): tt_retention_1.0: ngspice stopped at 511 us (time step too small)
+- VOUT at 5 mA, 30 mismatch samples (ss_cold, VIN 1.08 V): ss_cold_sample_13: ngspice stopped at 451 us (time step too small); ss_cold_sample_25: ngspice stopped at 5 us (time step too small); ss_cold_sample_29: ngspice stopped at 451 us (time step too small); ss_cold_sample_9: ngspice stopped at 450 us (time step too small)
+
+.. end generated characteristics
+
+Curves
+------
+
+The curves are schematic runs at tt, made by ``make datasheet`` (``python3
+scripts/datasheet.py``), which writes them to ``doc/plots/``. The runs keep
+their waveforms under ``build/datasheet/``.
+
+Load transient
+~~~~~~~~~~~~~~
+
+Minimum load to full load of the range in 1 us at 420 us, and back at
+520 us (``step`` bench).
+
+.. image:: plots/load_transient.png
+
+Loop gain
+~~~~~~~~~
+
+Return ratio by Tian's double injection at G and at VCTRL, active range, at
+the minimum load and at 5 mA (``loop`` bench). The row figure is the lesser
+of the two probes' margins.
+
+.. image:: plots/loop_gain.png
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+VOUT over VIN, from .ac with the regulator at its operating point
+(``psr_sweep`` bench). With 50 pF on the output and a loop that crosses
+near 1 kHz at the minimum load, VOUT follows VIN above some tens of kHz.
+
+.. image:: plots/psr.png
+
+Output noise
+~~~~~~~~~~~~
+
+Noise density at VOUT at the minimum load, from .noise
+(``noise_density`` bench).
+
+.. image:: plots/noise.png
+
+Start-up
+~~~~~~~~
+
+EN rises at 10 us with a resistive load drawing the minimum load or 5 mA at
+0.9 V (``startup`` bench).
+
+.. image:: plots/startup.png
+
+Wake
+~~~~
+
+A wake during a ramp from 500 uA to 5 mA, RANGE falling at 470 us as the
+load steps to 5 mA (``wake`` bench). This curve is from ss_hot. At tt the
+climb to 500 uA in retention leaves VOUT low enough to force the active
+range before RANGE falls, so the tt run shows no wake.
+
+.. image:: plots/wake.png
+
+Line transient
+~~~~~~~~~~~~~~
+
+VIN steps from 1.08 to 1.32 V in 1 us at 120 us and back at 420 us, at the
+minimum load (``line`` bench). The run starts from the operating point,
+which the post checks is flat to 3 mV over the 100 us before the step. We
+did not start it from EN as the step bench does, because 400 us after EN
+VOUT still creeps by about 3 mV in each 100 us while the error amplifier
+trims VE at its 1 nA. The retention curve ends at 511 us, where ngspice
+stops with the time step collapse.
+
+.. image:: plots/line_transient.png
+
+The regulator does not hold VOUT through these supply steps. VIN rising by
+240 mV in 1 us lifts VOUT by 213 to 299 mV, because the pass gate cannot
+follow VIN that fast on its nanoamp loads. VIN falling leaves VOUT 66 to
+233 mV low, 8 to 108 us after the edge, before the loop brings it back.
+VOUT is back within 35 mV of its level before the steps after 33 to 294 us
+on the rising step, except at ss_cold in retention, where it is not back
+by the falling edge 300 us later, and after 88 to 470 us on the falling
+step. At tt in retention ngspice stops 90 us after VIN falls, with VOUT at
+0.743 V and still falling. At ss_hot, ff_room and ff_hot in retention the
+low VOUT forces the active range. An earlier circuit drifted from 0.90 to
+0.75 V within 250 us of VIN falling and had not recovered. The dip is
+still there, but every run that completes now recovers to its settled
+level. These figures are from ``signoff sim signoff/ldo.toml line --corner
+tt,ss_cold,ss_hot,ff_room,ff_hot --at retention=0,1`` on commit a88e22c
+(the schematic). No row of the specification covers a line transient.
+
+Rows not met
+------------
+
+These rows of the specification are not met by the whole run named in the
+characteristics (S). The reasons are those of ``signoff/pending``.
+
+.. begin generated misses
+
+.. list-table:: Rows of the specification not met, schematic
+   :header-rows: 1
+   :widths: 18 12 25 45
+
+   * - Row
+     - Limit
+     - Result
+     - Reason
+   * - vout_window
+     - at most 35 mV
+     - 37.3977 mV (at most 35) at tt retention=1
+     - 37.4 mV at tt in retention against 35 mV. At the 150 uA point VOUT sits at 0.937 V, because the EA has not pulled it back within the 60 us hold. The other nine runs give 15.3 to 30.5 mV.
+   * - phase_margin
+     - at least 45 deg
+     - 2 of 10 runs gave no value
+     - met at eight runs, 47.8 degrees at worst (ff_room, retention, minimum load). At ss_cold in both ranges DC Newton and ngspice's transient fallback both fail, so those runs give no figure. At ff_room the full-load retention point settles in the forced active range, so that point's margin is not the retention state. At tt in retention the third load point's operating point failed in a run of the changed EA, and the fourth landed 13 mV low, so there only the two lowest loads are trusted.
+   * - mismatch_vout
+     - at least 0.85 V
+     - 4 of 30 runs gave no value
+     - the 26 samples that complete stay at 0.887 V or more at 5 mA, against 0.85 V. Samples 9, 13, 25 and 29 stop, 450 us into the run, where the 5 mA ramp starts.
+   * - function
+     - at most 35 mV
+     - 58.3182 mV (at most 35) at ff_hot
+     - 58.3 mV at ff_hot against 35 mV, in a release phase. The other corners give 23.5 to 28.5 mV.
+   * - model_undershoot
+     - at most 20 %
+     - there is no [[bench]] named model yet
+     - the behavioural model and its command bench are not built yet.
+
+.. end generated misses
+
+The rows below are our own, beyond the specification's.
+
+.. begin generated own misses
+
+.. list-table:: Rows of our own not met, schematic
+   :header-rows: 1
+   :widths: 18 12 25 45
+
+   * - Row
+     - Limit
+     - Result
+     - Reason
+   * - range_startup
+     - at most 300 us
+     - 1 of 5 runs gave no value
+     - met at four corners, 240 us at worst (tt). The run at ff_hot stops at 119 us.
+   * - mc_idle
+     - at most 300 nA
+     - 4 of 30 runs gave no value
+     - the 26 samples that complete idle at 84 to 103 nA. Samples 9, 13, 25 and 29 stop where the 5 mA ramp starts.
+   * - dip_step_after_release
+     - at most 300 mV
+     - 337.444 mV (at most 300) at ss_cold
+     - 337 mV at ss_cold against 300 mV. The other corners give 189 to 246 mV.
+   * - dip_entry_loaded
+     - at most 150 mV
+     - 152.767 mV (at most 150) at ff_hot
+     - 153 mV at ff_hot against 150 mV. The other corners give 78 to 90 mV.
+   * - dip_wake
+     - at most 150 mV
+     - 5 of 5 runs gave no value
+     - no figure. A 500 uA step in retention fires the droop detector, which holds the active range, so the regulator is already active when RANGE falls and the post withholds the figure.
+   * - dip_wake_again
+     - at most 150 mV
+     - 4 of 5 runs gave no value
+     - 7.6 mV at ff_hot, the one corner whose second wake starts from retention. At the other four, entering retention at 500 uA fires the detector, and the post withholds the figure as for dip_wake.
+   * - sag_after_release_retention
+     - at most 35 mV
+     - 128.656 mV (at most 35) at ss_hot
+     - 129 mV at ss_hot against 35 mV, and 30 to 84 mV at the other corners. After the overshoot of a release, F sits high and comes down at the fold's few nA.
+   * - sag_after_release
+     - at most 35 mV
+     - 127.232 mV (at most 35) at ss_hot
+     - 127 mV at ss_hot against 35 mV. The other corners give 0 to 23 mV.
+   * - sag_after_second_release
+     - at most 35 mV
+     - 129.608 mV (at most 35) at ss_hot
+     - 130 mV at ss_hot against 35 mV. The other corners give 0 to 77 mV.
+   * - wake_join
+     - at most 300 ns
+     - 2 of 5 runs gave no value
+     - 15.3 ns at ff_hot, 12.2 at ff_room and 42.5 at ss_hot. At tt and ss_cold the 500 uA climb of 50 us leaves VOUT low enough to force the active range before the wake, so the post refuses those runs.
+   * - wake_ramp_dip
+     - at most 300 mV
+     - 2 of 5 runs gave no value
+     - 139 mV at ff_hot, 85 at ff_room, 72 at ss_hot. No figure at tt and ss_cold, as for wake_join.
+   * - wake_ramp_settled
+     - at most 35 mV
+     - 2 of 5 runs gave no value
+     - 10.2 mV at ss_hot at worst where it runs. No figure at tt and ss_cold, as for wake_join.
+   * - wake_constant_settled
+     - at most 35 mV
+     - 2 of 5 runs gave no value
+     - no figure at tt and ss_cold, as for wake_join.
+   * - droop_fire_retention
+     - at most 100 ns
+     - 1 of 5 runs gave no value
+     - the detector fires 132 to 153 ns after a 500 uA ramp starts, against 100 ns. At ff_hot the detector does not fire at all, and VOUT slides to 0.776 V at the end of the ramp (134.5 mV, inside the undershoot limit). Its first stage moves only after about 15 mV of droop and builds up from a few nA.
+   * - droop_fire_active
+     - at most 40 ns
+     - 54.7943 ns (at most 40) at ss_hot retention=0
+     - 47.5 to 54.8 ns after a 5 mA ramp starts, against 40 ns.
+
+.. end generated own misses
+
+Supply rejection is a stretch row of the specification (at most -20 dB at
+1 MHz and 5 mA) and gates nothing. It is missed at every corner, with VOUT
+following VIN at 1 MHz.
+
+Layout and area
+---------------
+
+The layout is not drawn yet. The drawn core will hold the control blocks,
+the droop detector, the dynamic-bias device with its capacitor, the
+compensation and error-amplifier capacitors, and pass segment 0 with the
+ten replica units in common centroid. Its plot and its drawn area will go
+here. The area budget is under 0.012 mm2 for the core and under 0.015 mm2
+for the macro.
+
+.. begin generated area
+
+The schematic holds 8230 um2 of cap_cmim plate and 520 um2 of MOS gate (W x L). This is the sum of device areas from ``ip/``, not a drawn area.
+
+.. end generated area
