@@ -127,14 +127,13 @@ Operation
 
 EN starts the regulator once VIN is up. RANGE may be left to the unpowered
 domain during start-up, since the retention range is taken only after
-READY. When EN rises, the
-bias comes up, a pull-down on the pass gate ramps VOUT through the
-compensation capacitor, and the error amplifier is preset through a replica
-so that VOUT lands at VREF. READY then hands the loop over to VOUT. VOUT is
-within 2 % of its settled value in 85 to 201 us at the minimum load and in
-89 to 140 us at 5 mA (characteristics below). Start-up is characterised
-with VIN already up. A start-up with EN tied to a rising VIN has not been
-simulated.
+READY. When EN rises, the bias comes up, a pull-down on the pass gate ramps
+VOUT through the compensation capacitor, and the error amplifier is preset
+through a replica so that VOUT lands at VREF. READY then hands the loop
+over to VOUT. VOUT is within 2 % of its settled value in 85 to 201 us at
+the minimum load and in 89 to 140 us at 5 mA (characteristics below).
+Start-up is characterised with VIN already up. A start-up with EN tied to a
+rising VIN has not been simulated.
 
 In the active range all ten pass segments follow the pass gate G, and a
 load step from the minimum load to 5 mA in 1 us dips VOUT by at most about
@@ -166,9 +165,9 @@ datasheet``.
 
 .. begin generated characteristics
 
-.. list-table:: Characteristics, schematic
+.. list-table:: Characteristics
    :header-rows: 1
-   :widths: 30 20 8 8 8 7 7 5
+   :widths: 28 20 7 7 7 6 9 4 7
 
    * - Parameter
      - Conditions
@@ -176,266 +175,299 @@ datasheet``.
      - Typ
      - Max
      - Unit
-     - Runs
+     - Source
      - Run
+     - Runs
    * - Ground current, 100 nA load
      - tt, VIN 1.08 and 1.32 V, both ranges
      - 109
      -
      - 118
      - nA
-     - 4 of 4
+     - schematic
      - S
+     - 4 of 4
    * - Ground current, 2 uA load
      - ss_hot and ff_hot, VIN 1.08 and 1.32 V, both ranges
      - 93.7
      -
      - 223
      - nA
-     - 8 of 8
+     - schematic
      - D
+     - 8 of 8
    * - VOUT error from 0.9 V, minimum to full load
      - active
      - 19.4
      - 30.5
      - 30.5
      - mV
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - VOUT error from 0.9 V, minimum to full load
      - retention
      - 15.3
      - 37.4
      - 37.4
      - mV
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Undershoot, minimum load to 5 mA in 1 us
      - active
      - 188
      - 208
      - 246
      - mV
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Undershoot, minimum load to 500 uA in 1 us
      - retention
      - 99.8
      - 122
      - 135
      - mV
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Overshoot on release, 5 mA to minimum load in 1 us
      - active
      - 177
      - 186
      - 265
      - mV
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Overshoot on release, 500 uA to minimum load in 1 us
      - retention
      - 172
      - 209
      - 209
      - mV
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Release to VOUT within 0.9 V +- 35 mV
      - active
      - 23.2
      - 65.3
      - 86
      - us
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Release to VOUT within 0.9 V +- 35 mV
      - retention
      - 6.88
      - 31.1
      - 81
      - us
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Droop detector firing after the ramp starts
      - active, 5 mA in 1 us
      - 47.5
      - 49.2
      - 54.8
      - ns
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Droop detector firing after the ramp starts
      - retention, 500 uA in 1 us
      - 132
      - 135
      - 153
      - ns
-     - 4 of 5
+     - schematic
      - S
+     - 4 of 5
    * - Phase margin, least of five loads and two probes
      - active
      - 51
      - 51
      - 74.1
      - deg
-     - 4 of 5
+     - schematic
      - S
+     - 4 of 5
    * - Phase margin, least of five loads and two probes
      - retention
      - 47.8
      - 51
      - 74.1
      - deg
-     - 4 of 5
+     - schematic
      - S
+     - 4 of 5
    * - Start-up, EN to VOUT within 2 %
      - minimum load
      - 84.8
      - 117
      - 201
      - us
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Start-up, EN to VOUT within 2 %
      - 5 mA
      - 89.1
      - 113
      - 140
      - us
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Supply rejection at 1 kHz
      - 5 mA, active
      - -28.4
      - -27
      - -1.65
      - dB
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Supply rejection at 1 MHz
      - 5 mA, active
      - 0.187
      - 0.303
      - 0.303
      - dB
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - Output noise, 10 Hz to 100 kHz
      - minimum load, active
      - 110
      - 119
      - 151
      - uVrms
-     - 4 of 5
+     - schematic
      - D
+     - 4 of 5
    * - Output noise, 10 Hz to 100 kHz
      - minimum load, retention
      - 110
      - 119
      - 143
      - uVrms
-     - 4 of 5
+     - schematic
      - D
+     - 4 of 5
    * - RANGE falling to all ten segments on G
      - wake during a ramp to 5 mA
      - 12.2
      -
      - 42.5
      - ns
-     - 3 of 5
+     - schematic
      - S
+     - 3 of 5
    * - VOUT dip on a wake
      - wake during a ramp to 5 mA
      - 72.3
      -
      - 139
      - mV
-     - 3 of 5
+     - schematic
      - S
+     - 3 of 5
    * - VOUT peak on VIN 1.08 to 1.32 V in 1 us
      - minimum load, active
      - 213
      - 280
      - 280
      - mV
-     - 5 of 5
+     - schematic
      - D
+     - 5 of 5
    * - VOUT peak on VIN 1.08 to 1.32 V in 1 us
      - minimum load, retention
      - 226
      -
      - 299
      - mV
-     - 4 of 5
+     - schematic
      - D
+     - 4 of 5
    * - VOUT peak on VIN 1.32 to 1.08 V in 1 us
      - minimum load, active
      - -233
      - -118
      - -66
      - mV
-     - 5 of 5
+     - schematic
      - D
+     - 5 of 5
    * - VOUT peak on VIN 1.32 to 1.08 V in 1 us
      - minimum load, retention
      - -229
      -
      - -92.5
      - mV
-     - 4 of 5
+     - schematic
      - D
+     - 4 of 5
    * - VIN rise to VOUT back within 35 mV
      - minimum load, active
      - 32.7
      - 167
      - 294
      - us
-     - 5 of 5
+     - schematic
      - D
+     - 5 of 5
    * - VIN rise to VOUT back within 35 mV
      - minimum load, retention
      - 37.5
      -
      - 147
      - us
-     - 3 of 5
+     - schematic
      - D
+     - 3 of 5
    * - VIN fall to VOUT back within 35 mV
      - minimum load, active
      - 88.4
      - 399
      - 470
      - us
-     - 5 of 5
+     - schematic
      - D
+     - 5 of 5
    * - VIN fall to VOUT back within 35 mV
      - minimum load, retention
      - 130
      -
      - 209
      - us
-     - 4 of 5
+     - schematic
      - D
+     - 4 of 5
    * - Largest settled error, whole-regulator sequence
      - enable, ranges, load steps
      - 23.5
      - 23.5
      - 58.3
      - mV
-     - 5 of 5
+     - schematic
      - S
+     - 5 of 5
    * - VOUT at 5 mA, 30 mismatch samples
      - ss_cold, VIN 1.08 V
      - 0.887
      -
      - 0.898
      - V
-     - 26 of 30
+     - schematic
      - S
+     - 26 of 30
 
-S is ``signoff run signoff/ldo.toml`` on commit 33f967e. D is ``make datasheet`` (``python3 scripts/datasheet.py``) on commit a88e22c with uncommitted changes. These runs gave no figure:
+S is ``signoff run signoff/ldo.toml`` on commit 33f967e. D is ``make datasheet`` (``python3 scripts/datasheet.py``) on commit 37fed2f with uncommitted changes. These runs gave no figure:
 
 - Droop detector firing after the ramp starts (retention, 500 uA in 1 us): ff_hot_retention_1: the detector did not fire
 - Phase margin, least of five loads and two probes (active): ss_cold_retention_0: no operating point
@@ -479,17 +511,23 @@ of the two probes' margins.
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-VOUT over VIN, from .ac with the regulator at its operating point
-(``psr_sweep`` bench). With 50 pF on the output and a loop that crosses
-near 1 kHz at the minimum load, VOUT follows VIN above some tens of kHz.
+VOUT over VIN, from .ac at the operating point (``psr_sweep`` bench).
+Both loads reject about 27 dB up to some hundreds of Hz. At the minimum
+load VOUT follows VIN with a peak of about +1 dB near 6 kHz, where the loop
+runs out of gain, and the 50 pF takes over above 100 kHz. At 5 mA the
+rejection holds to about 10 kHz and is gone above 300 kHz. The retention
+range at 500 uA is left out, because that run's operating point has VOUT
+at 0.773 V, so it does not show a regulating state.
 
 .. image:: plots/psr.png
 
 Output noise
 ~~~~~~~~~~~~
 
-Noise density at VOUT at the minimum load, from .noise
-(``noise_density`` bench).
+Noise density at VOUT at the minimum load in the active range, from .noise
+(``noise_density`` bench). The retention range gives the same curve to
+within the line width. The density is about 1.5 uV/rtHz from 300 Hz to
+4 kHz, with flicker noise below and the loop's roll-off above.
 
 .. image:: plots/noise.png
 
@@ -524,21 +562,31 @@ stops with the time step collapse.
 
 .. image:: plots/line_transient.png
 
-The regulator does not hold VOUT through these supply steps. VIN rising by
-240 mV in 1 us lifts VOUT by 213 to 299 mV, because the pass gate cannot
-follow VIN that fast on its nanoamp loads. VIN falling leaves VOUT 66 to
-233 mV low, 8 to 108 us after the edge, before the loop brings it back.
-VOUT is back within 35 mV of its level before the steps after 33 to 294 us
-on the rising step, except at ss_cold in retention, where it is not back
-by the falling edge 300 us later, and after 88 to 470 us on the falling
-step. At tt in retention ngspice stops 90 us after VIN falls, with VOUT at
-0.743 V and still falling. At ss_hot, ff_room and ff_hot in retention the
-low VOUT forces the active range. An earlier circuit drifted from 0.90 to
-0.75 V within 250 us of VIN falling and had not recovered. The dip is
-still there, but every run that completes now recovers to its settled
-level. These figures are from ``signoff sim signoff/ldo.toml line --corner
-tt,ss_cold,ss_hot,ff_room,ff_hot --at retention=0,1`` on commit a88e22c
-(the schematic). No row of the specification covers a line transient.
+The regulator does not hold VOUT through these supply steps. On the rising
+edge G stays where it was while VIN rises, so the pass device's VSG grows by
+the whole 240 mV and it charges the 50 pF within the edge. G reaches VIN
+only about 4 us later, and from then on only the minimum load and the loop
+take the charge away again. VOUT rises by 213 to 299 mV and is back within
+35 mV of its level before the steps after 33 to 294 us. At ss_cold in
+retention it is not back by the falling edge 300 us later. Meanwhile the
+error amplifier has wound VE down.
+
+On the falling edge G is left above the new VIN, so the pass device is off,
+and G comes back down at a few mV/us on the fold's nanoamps while the load
+discharges the 50 pF (about 2 mV/us at 100 nA, 40 mV/us at 2 uA). VOUT
+falls by 66 to 233 mV, 8 to 108 us after the edge, and is back within 35 mV
+after 88 to 470 us. The droop is too slow to fire the droop detector. At tt
+in retention ngspice stops 90 us after VIN falls, with VOUT at 0.743 V and
+still falling. At ss_hot, ff_room and ff_hot in retention the low VOUT
+forces the active range.
+
+An earlier circuit went from 0.90 to 0.75 V within 250 us of VIN falling.
+The dip is still there, 118 mV at tt in the active range (VOUT at 0.781 V
+about 70 us after the edge), but every run that completes now comes back to
+its settled level. These figures are from ``signoff sim signoff/ldo.toml
+line --corner tt,ss_cold,ss_hot,ff_room,ff_hot --at retention=0,1`` on
+commit a88e22c (schematic), and the table above gives them by range. No row
+of the specification covers a line transient.
 
 Rows not met
 ------------
@@ -656,7 +704,11 @@ The rows below are our own, beyond the specification's.
 
 Supply rejection is a stretch row of the specification (at most -20 dB at
 1 MHz and 5 mA) and gates nothing. It is missed at every corner, with VOUT
-following VIN at 1 MHz.
+following VIN at 1 MHz. At ss_cold the ``psr`` bench's operating point has
+VOUT at 0.09 V, so that corner's figure in the whole run (+0.24 dB) is not
+of a regulating state. The ``psr_sweep`` bench prints VOUT at its operating
+point, and the characteristics leave out any run whose VOUT is outside the
+window there.
 
 Layout and area
 ---------------

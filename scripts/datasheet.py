@@ -32,18 +32,19 @@ SIMS = {
     "loop": ("loop", "tt", ["retention=0"]),
     "startup": ("startup", "tt", ["fullload=0,1"]),
     "wake": ("wake", "ss_hot", []),
-    "psr_sweep": ("psr_sweep", "tt", ["retention=0,1", "fullload=0,1"]),
+    "psr_sweep": ("psr_sweep", ",".join(CORNERS), ["retention=0,1", "fullload=0,1"]),
     "noise_density": ("noise_density", ",".join(CORNERS), ["retention=0,1"]),
     "line": ("line", ",".join(CORNERS), ["retention=0,1"]),
     "idle_hot": ("idle", "ss_hot,ff_hot", ["retention=0,1"]),
 }
 
 # Benches of the whole run that the table reads, for a run of our own when there is none
-WHOLE_BENCHES = ["idle", "load_reg", "step", "loop", "startup", "psr", "wake", "regulator"]
+WHOLE_BENCHES = ["idle", "load_reg", "step", "loop", "startup", "wake", "regulator"]
 
-# Characteristics: words, conditions, origin, bench, figure, filter, unit
+# Characteristics: parameter, conditions, origin of the runs, bench, figure, filter, unit
 ACTIVE = {"retention": 0}
 RETENTION = {"retention": 1}
+FULL_ACTIVE = {"retention": 0, "fullload": 1}
 ROWS = [
     ("Ground current, 100 nA load", "tt, VIN 1.08 and 1.32 V, both ranges", "whole", "idle", "iq_na", {}, "nA"),
     ("Ground current, 2 uA load", "ss_hot and ff_hot, VIN 1.08 and 1.32 V, both ranges", "idle_hot", "idle", "iq_na", {}, "nA"),
@@ -61,8 +62,8 @@ ROWS = [
     ("Phase margin, least of five loads and two probes", "retention", "whole", "loop", "pm_deg", RETENTION, "deg"),
     ("Start-up, EN to VOUT within 2 %", "minimum load", "whole", "startup", "settle_us", {"fullload": 0}, "us"),
     ("Start-up, EN to VOUT within 2 %", "5 mA", "whole", "startup", "settle_us", {"fullload": 1}, "us"),
-    ("Supply rejection at 1 kHz", "5 mA, active", "whole", "psr", "psr_1khz_db", {}, "dB"),
-    ("Supply rejection at 1 MHz", "5 mA, active", "whole", "psr", "psr_1mhz_db", {}, "dB"),
+    ("Supply rejection at 1 kHz", "5 mA, active", "psr_sweep", "psr_sweep", "psr_1khz_db", FULL_ACTIVE, "dB"),
+    ("Supply rejection at 1 MHz", "5 mA, active", "psr_sweep", "psr_sweep", "psr_1mhz_db", FULL_ACTIVE, "dB"),
     ("Output noise, 10 Hz to 100 kHz", "minimum load, active", "noise_density", "noise_density", "noise_uvrms", ACTIVE, "uVrms"),
     ("Output noise, 10 Hz to 100 kHz", "minimum load, retention", "noise_density", "noise_density", "noise_uvrms", RETENTION, "uVrms"),
     ("RANGE falling to all ten segments on G", "wake during a ramp to 5 mA", "whole", "wake", "wake_join_ns", {}, "ns"),
@@ -98,7 +99,6 @@ def simulate(name, bench, corners, conditions):
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
-    return out
 
 
 def where(folder):
@@ -201,7 +201,7 @@ def significant(value, digits=3):
 def characteristics(bases):
     lines = []
     missing = []
-    for words, conditions, origin, bench, figure, condition, unit in ROWS:
+    for parameter, conditions, origin, bench, figure, condition, unit in ROWS:
         base = bases[origin]
         values = {}
         gaps = []
@@ -216,14 +216,14 @@ def characteristics(bases):
         if not total:
             continue
         typical = values.get("tt", [])
-        cells = [words, conditions]
+        cells = [parameter, conditions]
         cells += [significant(min(every)), significant(typical[0]) if len(typical) == 1 else "",
                   significant(max(every))] if every else ["", "", ""]
         label = "S" if origin == "whole" else "D"
-        cells += [unit, f"{len(every)} of {total}", label]
+        cells += [unit, "schematic", label, f"{len(every)} of {total}"]
         lines.append(cells)
         if gaps:
-            missing.append(f"{words} ({conditions}): " + "; ".join(gaps))
+            missing.append(f"{parameter} ({conditions}): " + "; ".join(gaps))
     return lines, missing
 
 
@@ -286,7 +286,7 @@ def replace_block(text, name, block):
 
 # Plots
 
-def figure(rows=1, columns=1, height=3.2):
+def canvas(rows=1, columns=1, height=3.2):
     fig, axes = plt.subplots(rows, columns, figsize=(6.4, height), sharex="col", squeeze=False)
     for axis in axes.flat:
         axis.grid(True, linewidth=0.4, alpha=0.5)
@@ -306,7 +306,7 @@ def window(t, start, end, *signals):
 
 
 def plot_load(base):
-    fig, axes = figure(2, 2, 4.0)
+    fig, axes = canvas(2, 2, 4.0)
     for column, (retention, name) in enumerate(((0, "active, 5 mA"), (1, "retention, 500 uA"))):
         wave = read(run_named(base, "step", retention=retention) / "step.txt")
         t, vout, iload = window(wave.real("time"), 410e-6, 600e-6, wave.real("v(vout)"), wave.real("iload"))
@@ -327,7 +327,7 @@ def return_ratio(path):
 
 def plot_loop(base):
     folder = run_named(base, "loop", retention=0)
-    fig, axes = figure(2, 1, 4.0)
+    fig, axes = canvas(2, 1, 4.0)
     for point, load in ((1, "minimum load"), (5, "5 mA")):
         for probe, style in (("g", "-"), ("ctrl", "--")):
             frequency, T = return_ratio(folder / f"loop_{probe}_{point}.txt")
@@ -343,7 +343,7 @@ def plot_loop(base):
 
 
 def plot_psr(base):
-    fig, axes = figure()
+    fig, axes = canvas()
     for retention, fullload, label in ((0, 0, "active, minimum load"), (0, 1, "active, 5 mA"),
                                        (1, 0, "retention, minimum load"), (1, 1, "retention, 500 uA")):
         folder = run_named(base, "psr_sweep", retention=retention, fullload=fullload)
@@ -359,7 +359,7 @@ def plot_psr(base):
 
 
 def plot_noise(base):
-    fig, axes = figure()
+    fig, axes = canvas()
     wave = read(run_named(base, "noise_density", retention=0) / "noise_density.txt")
     axes[0, 0].loglog(wave.real("frequency"), wave.real("density") * 1e9, linewidth=0.8)
     axes[0, 0].set_ylabel("VOUT noise (nV/rtHz)", fontsize=8)
@@ -368,7 +368,7 @@ def plot_noise(base):
 
 
 def plot_startup(base):
-    fig, axes = figure()
+    fig, axes = canvas()
     for fullload, label in ((0, "minimum load"), (1, "5 mA")):
         wave = read(run_named(base, "startup", fullload=fullload) / "startup.txt")
         t, vout = window(wave.real("time"), 0, 400e-6, wave.real("v(vout)"))
@@ -385,7 +385,7 @@ def plot_wake(base):
     wave = read(run_named(base, "wake", corner="ss_hot") / "wake.txt")
     t, vout, range_pin, gate_sw, g = window(wave.real("time"), 460e-6, 500e-6, wave.real("v(vout)"),
                                            wave.real("range"), wave.real("gate_sw"), wave.real("g"))
-    fig, axes = figure(2, 1, 4.0)
+    fig, axes = canvas(2, 1, 4.0)
     axes[0, 0].plot(t, vout, linewidth=0.8)
     axes[0, 0].set_ylabel("VOUT (V)", fontsize=8)
     for signal, label in ((range_pin, "RANGE"), (g, "G"), (gate_sw, "GATE_SW")):
@@ -397,7 +397,7 @@ def plot_wake(base):
 
 
 def plot_line(base):
-    fig, axes = figure(2, 1, 4.0)
+    fig, axes = canvas(2, 1, 4.0)
     for retention, label in ((0, "active"), (1, "retention")):
         wave = read(run_named(base, "line", retention=retention) / "line.txt")
         axes[0, 0].plot(wave.real("time") * 1e6, wave.real("v(vout)"), linewidth=0.8, label=label)
@@ -489,8 +489,8 @@ def main():
             print(f"{plot.__name__}: {error}", file=sys.stderr)
 
     rows, missing = characteristics(bases)
-    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Runs", "Run"]
-    table = list_table("Characteristics, schematic", header, rows, [30, 20, 8, 8, 8, 7, 7, 5])
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source", "Run", "Runs"]
+    table = list_table("Characteristics", header, rows, [28, 20, 7, 7, 7, 6, 9, 4, 7])
     table += f"\n\nS is {whole_text}. D is ``make datasheet`` (``python3 scripts/datasheet.py``) on commit {commit_of(ROOT)}."
     if missing:
         table += " These runs gave no figure:\n\n" + "\n".join(f"- {line}" for line in missing)
