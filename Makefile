@@ -3,6 +3,7 @@ RANGE ?= active
 VIN ?= 1.08
 JOBS ?= 8
 PYTHON ?= python3
+RUN ?= build/signoff/ldo
 
 retention := $(if $(filter retention,$(RANGE)),1,0)
 
@@ -30,8 +31,9 @@ test: unit
 pass-sweep:
 	$(PYTHON) scripts/pass_sweep.py
 
-# matplotlib goes into the venv that .ci/run makes, as the rest of the project needs no plots.
+# The table reads the whole run in RUN. Without one the script simulates each row's corners
+# itself, which takes well over an hour on two cores.
 datasheet:
 	test -x build/ci/venv/bin/python || python3 -m venv build/ci/venv
 	build/ci/venv/bin/pip install --quiet --disable-pip-version-check numpy matplotlib
-	build/ci/venv/bin/python scripts/datasheet.py
+	build/ci/venv/bin/python scripts/datasheet.py --signoff $(RUN)

@@ -326,11 +326,11 @@ datasheet``.
      - 5 mA, active
      - -28.4
      - -27
-     - -1.65
+     - -13.1
      - dB
      - schematic
-     - S
-     - 5 of 5
+     - D
+     - 4 of 5
    * - Supply rejection at 1 MHz
      - 5 mA, active
      - 0.187
@@ -338,8 +338,8 @@ datasheet``.
      - 0.303
      - dB
      - schematic
-     - S
-     - 5 of 5
+     - D
+     - 4 of 5
    * - Output noise, 10 Hz to 100 kHz
      - minimum load, active
      - 110
@@ -467,11 +467,13 @@ datasheet``.
      - S
      - 26 of 30
 
-S is ``signoff run signoff/ldo.toml`` on commit 33f967e. D is ``make datasheet`` (``python3 scripts/datasheet.py``) on commit 37fed2f with uncommitted changes. These runs gave no figure:
+S is ``signoff run signoff/ldo.toml`` on commit 33f967e. D is ``make datasheet`` (``python3 scripts/datasheet.py``) on commit c11c314. These runs gave no figure:
 
 - Droop detector firing after the ramp starts (retention, 500 uA in 1 us): ff_hot_retention_1: the detector did not fire
 - Phase margin, least of five loads and two probes (active): ss_cold_retention_0: no operating point
 - Phase margin, least of five loads and two probes (retention): ss_cold_retention_1: no operating point
+- Supply rejection at 1 kHz (5 mA, active): ss_cold_fullload_1.0_retention_0.0: the operating point has VOUT at 0.0904 V
+- Supply rejection at 1 MHz (5 mA, active): ss_cold_fullload_1.0_retention_0.0: the operating point has VOUT at 0.0904 V
 - Output noise, 10 Hz to 100 kHz (minimum load, active): ss_cold_retention_0.0: the operating point has VOUT at 0.24 V
 - Output noise, 10 Hz to 100 kHz (minimum load, retention): ss_cold_retention_1.0: the operating point has VOUT at 0.253 V
 - RANGE falling to all ten segments on G (wake during a ramp to 5 mA): ss_cold: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase; tt: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase
@@ -585,14 +587,16 @@ The dip is still there, 118 mV at tt in the active range (VOUT at 0.781 V
 about 70 us after the edge), but every run that completes now comes back to
 its settled level. These figures are from ``signoff sim signoff/ldo.toml
 line --corner tt,ss_cold,ss_hot,ff_room,ff_hot --at retention=0,1`` on
-commit a88e22c (schematic), and the table above gives them by range. No row
+commit c11c314 (schematic), and the table above gives them by range. No row
 of the specification covers a line transient.
 
 Rows not met
 ------------
 
 These rows of the specification are not met by the whole run named in the
-characteristics (S). The reasons are those of ``signoff/pending``.
+characteristics (S). The reasons are those of ``signoff/pending``. The
+rows that bind extracted transistors (quiescent current, VOUT window and
+both undershoots) are judged on the schematic until the layout exists.
 
 .. begin generated misses
 
