@@ -3,8 +3,8 @@ farthing-rail datasheet
 
 farthing-rail is a linear regulator hard macro on IHP SG13G2 for a
 microcontroller's always-on domain. It makes 0.9 V from a 1.08 to 1.32 V
-rail over 0 to 70 C, and at idle it draws a little over 100 nA of ground
-current. It needs no capacitor of its own. The domain's 50 pF of cap_cmim
+rail over 0 to 70 C, and at idle (tt, 100 nA load) it draws 109 to 118 nA
+of ground current. It needs no capacitor of its own. The domain's 50 pF of cap_cmim
 decoupling is the only output capacitance, and every figure here is taken
 with it. RANGE selects the active range (up to 5 mA, all ten pass segments)
 or the retention range (up to 500 uA, one segment).
@@ -159,9 +159,10 @@ Characteristics
 Each row gives the least, the typical (tt) and the largest figure over the
 runs named in its Run column, from the schematic. Runs counts the runs that
 gave a figure. A run gives none when ngspice stopped (the time step
-collapse in ``doc/failures.rst``) or when the post refused a run that does
-not show what the row asks for. The tables are written by ``make
-datasheet``.
+collapse in ``doc/failures.rst``), when its operating point has VOUT
+outside the window, or when the post refused a run that does not show what
+the row asks for. The list below the table names each such run. The tables
+are written by ``make datasheet``.
 
 .. begin generated characteristics
 

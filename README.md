@@ -87,6 +87,6 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 | `measure/` | the measurement code: waveform reader, undershoot, overshoot, settling, phase margin from Tian's injections |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code on synthetic waveforms, and netlist rules |
-| `doc/` | design notes, the design review table and the design failures met |
+| `doc/` | the datasheet with its plots, design notes, the design review table and the design failures met |
 
 The macro's datasheet is `doc/datasheet.rst`. The design is described in `doc/design.rst`, the review findings and their coverage in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
