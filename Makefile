@@ -3,13 +3,14 @@ RANGE ?= active
 VIN ?= 1.08
 JOBS ?= 8
 PYTHON ?= python3
+RUN ?= build/signoff/ldo
 
 retention := $(if $(filter retention,$(RANGE)),1,0)
 
 # The venv that .ci/run makes, with numpy and pytest for the post scripts, comes first when present.
 export PATH := $(CURDIR)/build/ci/venv/bin:$(PATH)
 
-.PHONY: typ corners mc unit test pass-sweep model
+.PHONY: typ corners mc unit test pass-sweep model datasheet
 
 typ:
 	signoff sim $(CONFIG) startup step loop noise regulator -j $(JOBS) --corner tt
@@ -34,3 +35,10 @@ pass-sweep:
 model:
 	signoff sim $(CONFIG) model -j 5 --out build/model
 	$(PYTHON) -m model.report build/model/spec/model/tt/parameters.json
+
+# The table reads the whole run in RUN. Without one the script simulates each row's corners
+# itself, which takes well over an hour on two cores.
+datasheet:
+	test -x build/ci/venv/bin/python || python3 -m venv build/ci/venv
+	build/ci/venv/bin/pip install --quiet --disable-pip-version-check numpy matplotlib
+	build/ci/venv/bin/python scripts/datasheet.py --signoff $(RUN)
