@@ -9,7 +9,7 @@ retention := $(if $(filter retention,$(RANGE)),1,0)
 # The venv that .ci/run makes, with numpy and pytest for the post scripts, comes first when present.
 export PATH := $(CURDIR)/build/ci/venv/bin:$(PATH)
 
-.PHONY: typ corners mc unit test pass-sweep
+.PHONY: typ corners mc unit test pass-sweep compare-md
 
 typ:
 	signoff sim $(CONFIG) startup step loop noise regulator -j $(JOBS) --corner tt
@@ -29,3 +29,6 @@ test: unit
 
 pass-sweep:
 	$(PYTHON) scripts/pass_sweep.py
+
+compare-md:
+	$(PYTHON) scripts/compare_md.py
