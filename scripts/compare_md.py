@@ -1,5 +1,6 @@
 import argparse
 import csv
+import importlib.util
 import os
 import re
 import shutil
@@ -8,6 +9,8 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -21,6 +24,7 @@ PRODUCT_SCHEMATIC = 'schematic = "ip/{cell}.spice"'
 COPY_SCHEMATIC = f'schematic = "{BUILD}/$variant/{{cell}}.spice"'
 RANGES = {0: "active", 1: "retention"}
 JOBS = 2
+WAVEFORM_MARK = " (w)"
 
 # We keep each cut device and move only its drain onto a net of its own, so that XD, XDB and
 # DROOP keep their loads, the bench's probe on XMPULL still resolves, and F and G lose no more
@@ -125,12 +129,43 @@ def stop_time(folder):
     return float(match[1]) if match else None
 
 
-def level_before_step(folder):
+def post_module():
+    spec = importlib.util.spec_from_file_location("step_post", ROOT / "benches/post/step.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+STEP_POST = post_module()
+
+
+def post_refusal(folder):
+    post = folder / "post.log"
+    lines = post.read_text().splitlines() if post.is_file() else []
+    return lines[-1] if lines else "the post printed nothing"
+
+
+def waveform_figures(folder, retention):
+    """Undershoot and firing read from step.txt with the post's own functions."""
     wave = read(folder / "step.txt")
     t = wave.real("time")
-    rise_start, _, _, _ = transient.load_edges(t, wave.real("iload"))
     vout = wave.real("v(vout)")
-    return transient.average(t, vout, rise_start - transient.LEVEL_WINDOW, rise_start)
+    iload = wave.real("iload")
+    rise_start, _, fall_start, _ = transient.load_edges(t, iload)
+    level = transient.average(t, vout, rise_start - transient.LEVEL_WINDOW, rise_start)
+    times, during_high = transient.segment(t, vout, rise_start, fall_start)
+    lowest = np.argmin(during_high)
+
+    budget = STEP_POST.BUDGET_RETENTION_NS if retention else STEP_POST.BUDGET_ACTIVE_NS
+    figures = transient.detector_timing(
+        t, iload, wave.real("v(xdut.xcore.droop)"), wave.real("ipull"), budget)
+    figures.update(
+        undershoot_mv=(level - during_high[lowest]) * 1e3,
+        md_peak_ua=wave.real("imd").max() * 1e6,
+        vout_before_v=level,
+        lowest_us=(times[lowest] - rise_start) * 1e6,
+        still_falling=times[lowest] > fall_start - transient.LEVEL_WINDOW)
+    return figures
 
 
 def step_folders(variant):
@@ -145,48 +180,68 @@ def step_folders(variant):
 def result(variant, corner, retention, folders):
     folder = folders.get((corner, retention))
     row = {"variant": variant.name, "corner": corner, "range": RANGES[retention],
-           "status": "", "undershoot_mv": "", "fire_ns": "", "vout_before_v": "",
-           "md_peak_ua": "", "pull_pc": "", "run": str(folder or "")}
+           "source": "", "undershoot_mv": "", "fire_ns": "", "pull_pc": "", "md_peak_ua": "",
+           "vout_before_v": "", "lowest_us": "", "note": "", "run": str(folder or "")}
     if folder is None:
-        row["status"] = "not run"
+        row["source"] = "not run"
         return row
 
     stop = stop_time(folder)
     if stop is not None:
-        row["status"] = f"stops at {stop * 1e6:.1f} us"
+        row["source"] = f"stops at {stop * 1e6:.1f} us"
         return row
 
-    figures = figures_of(folder)
-    if "undershoot_mv" not in figures:
-        row["status"] = "no figure"
-        return row
-    row["status"] = "ran"
-    row["undershoot_mv"] = f"{figures['undershoot_mv']:.1f}"
-    if figures.get("droop_fired") == 0:
-        row["fire_ns"] = "not fired"
-    elif "fire_ns" in figures:
-        row["fire_ns"] = f"{figures['fire_ns']:.1f}"
-    for name in ("md_peak_ua", "pull_pc"):
-        if name in figures:
-            row[name] = f"{figures[name]:.3g}"
+    post = figures_of(folder)
     try:
-        row["vout_before_v"] = f"{level_before_step(folder):.4f}"
+        wave = waveform_figures(folder, retention)
     except MeasureError as error:
-        row["vout_before_v"] = f"no figure ({error})"
+        row["source"] = "no figure"
+        row["note"] = str(error)
+        return row
+
+    if "undershoot_mv" in post:
+        if abs(post["undershoot_mv"] - wave["undershoot_mv"]) > 0.05:
+            raise CompareError(
+                f"{folder}: the post's undershoot {post['undershoot_mv']} mV differs from "
+                f"{wave['undershoot_mv']:.6g} mV read from the waveform")
+        row["source"] = "post"
+        figures = post
+    else:
+        row["source"] = "waveform"
+        row["note"] = post_refusal(folder)
+        figures = wave
+
+    row["undershoot_mv"] = f"{figures['undershoot_mv']:.1f}"
+    if wave["still_falling"]:
+        row["undershoot_mv"] = f"at least {row['undershoot_mv']}"
+    row["fire_ns"] = f"{figures['fire_ns']:.1f}" if figures["droop_fired"] else "not fired"
+    row["pull_pc"] = f"{figures['pull_pc']:.3g}"
+    row["md_peak_ua"] = f"{figures['md_peak_ua']:.3g}"
+    row["vout_before_v"] = f"{wave['vout_before_v']:.4f}"
+    row["lowest_us"] = f"{wave['lowest_us']:.3g}"
     return row
+
+
+def measured(row):
+    return row["source"] in ("post", "waveform")
 
 
 def shown(row, name):
     """A figure, or the reason there is none."""
-    if row["status"] == "ran":
-        return row[name] or "no figure"
-    return row["status"]
+    if not measured(row):
+        return row["source"]
+    mark = WAVEFORM_MARK if row["source"] == "waveform" and name != "vout_before_v" else ""
+    return row[name] + mark
 
 
 def share(larger, smaller):
-    if larger["status"] != "ran" or smaller["status"] != "ran":
+    if not (measured(larger) and measured(smaller)):
         return "no figure"
-    return f"{float(larger['undershoot_mv']) - float(smaller['undershoot_mv']):+.1f}"
+    if "at least" in larger["undershoot_mv"] + smaller["undershoot_mv"]:
+        return "no figure"
+    difference = float(larger["undershoot_mv"]) - float(smaller["undershoot_mv"])
+    mark = WAVEFORM_MARK if "waveform" in (larger["source"], smaller["source"]) else ""
+    return f"{difference:+.1f}{mark}"
 
 
 def rst_table(header, rows):
@@ -258,6 +313,8 @@ def main():
     print(fire)
     print("\nVOUT over the microsecond before the step\n")
     print(level)
+    print(f"\n{WAVEFORM_MARK.strip()} read from step.txt with measure.transient where the post gave no "
+          "figure (its reason is in the note column of the CSV)")
 
 
 if __name__ == "__main__":
