@@ -108,6 +108,8 @@ def simulate(variant, corner_names):
     print(" ".join(command), flush=True)
     with open(log, "w") as output:
         subprocess.run(command, stdout=output, stderr=subprocess.STDOUT)
+    if not any((folder / "run.log").is_file() for folder in step_folders(variant).values()):
+        raise CompareError(f"signoff sim left no step runs for {variant.name}, see {log}")
 
 
 def figures_of(folder):
@@ -182,7 +184,7 @@ def result(variant, corner, retention, folders):
     row = {"variant": variant.name, "corner": corner, "range": RANGES[retention],
            "source": "", "undershoot_mv": "", "fire_ns": "", "pull_pc": "", "md_peak_ua": "",
            "vout_before_v": "", "lowest_us": "", "note": "", "run": str(folder or "")}
-    if folder is None:
+    if folder is None or not (folder / "run.log").is_file():
         row["source"] = "not run"
         return row
 
