@@ -18,7 +18,7 @@ range and 150 mV in retention.
 
 All figures in this section come from the schematic (kit models, junction
 areas and estimated wire loads), from one run of ``make compare-md`` on
-commit b9c9445. For each of the three netlists it runs::
+commit d59bb74. For each of the three netlists it runs::
 
    signoff sim build/compare_md/ldo.toml step -D variant=NAME -j 2 \
        --corner tt,ss_cold,ss_hot,ff_room,ff_hot --at retention=0,1
@@ -69,12 +69,12 @@ work. It moves the active undershoot by less than 4 mV at four corners, and
 the retention undershoot by 0 to 18.5 mV at ss_cold, ss_hot and ff_room. It
 matters at ff_hot. In the active range the detector fires once, for a short
 pulse, and without the boost VOUT then slides to 0.554 V about 4 us into the
-step, an undershoot of
-355 mV over the limit, against 246 mV with the boost. In retention at ff_hot
-the product's detector does not fire at all, because the boost already slows
-the droop from about 100 ns into the ramp (VOUT at 150 ns is 0.843 V,
-against 0.802 V without the boost). Without the boost the detector fires at
-157 ns, and the undershoot comes out 9.3 mV smaller.
+step. That is an undershoot of 355 mV, over the limit, against 246 mV with
+the boost. In retention at ff_hot the product's detector does not fire at
+all, because the boost already slows the droop from about 100 ns into the
+ramp (VOUT at 150 ns is 0.843 V, against 0.802 V without the boost). Without
+the boost the detector fires at 157 ns, and the undershoot comes out 9.3 mV
+smaller.
 
 The boost also catches the sag that follows a release. After the overshoot
 of a release F sits high, and in the product MD's boost brings VOUT back.
@@ -106,13 +106,15 @@ run ends.
    ff_hot   retention  not fired     156.6                    156.7 (w)
    =======  =========  ============  =======================  ===========================
 
-Apart from ff_hot in retention, the firing times move by 2.3 ns or less,
-since the cut devices act only once the droop is under way. The exception is
-ss_hot in retention without both paths. There the range block leaves retention and joins the nine segments to
-G about 120 ns into the ramp, before the detector fires, and the slower droop
-that follows delays the firing to 176 ns. In the product the detector's
-pulse forces the active range at 153 ns. We saw this in a rerun of both
-decks with G, GATE_SW and the range block's retain node saved, up to 430 us.
+The firing times move by 2.3 ns or less, since the cut devices act only
+once the droop is under way. Two runs differ. At ff_hot in retention the
+product's detector does not fire, as described above. At ss_hot in retention
+without both paths, the range block leaves retention and joins the nine
+segments to G about 120 ns into the ramp, before the detector fires, and the
+slower droop that follows delays the firing to 176 ns. In the product the
+detector's pulse forces the active range at 153 ns. We saw this by running
+the two decks of ss_hot in retention again with G, GATE_SW and the range
+block's retain node saved, up to 430 us.
 
 The three netlists start the step from the same state. VOUT over the
 microsecond before the step agrees within 2 mV at every corner and range,
