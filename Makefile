@@ -10,7 +10,7 @@ retention := $(if $(filter retention,$(RANGE)),1,0)
 # The venv that .ci/run makes, with numpy and pytest for the post scripts, comes first when present.
 export PATH := $(CURDIR)/build/ci/venv/bin:$(PATH)
 
-.PHONY: typ corners mc unit test pass-sweep model datasheet
+.PHONY: typ corners mc unit test pass-sweep model datasheet compare-md
 
 typ:
 	signoff sim $(CONFIG) startup step loop noise regulator -j $(JOBS) --corner tt
@@ -42,3 +42,8 @@ datasheet:
 	test -x build/ci/venv/bin/python || python3 -m venv build/ci/venv
 	build/ci/venv/bin/pip install --quiet --disable-pip-version-check numpy matplotlib
 	build/ci/venv/bin/python scripts/datasheet.py --signoff $(RUN)
+
+# The model's side reads the parameters that make model fitted
+compare-md:
+	$(PYTHON) scripts/compare_md.py
+	$(PYTHON) -m model.compare build/model
