@@ -31,10 +31,12 @@ test: unit
 pass-sweep:
 	$(PYTHON) scripts/pass_sweep.py
 
-# The model bench at every corner, then the model's tables at typical
+# The model bench at every corner, then the model's tables at typical with the transistors' noise
 model:
 	signoff sim $(CONFIG) model -j 5 --out build/model
-	$(PYTHON) -m model.report build/model/spec/model/tt/parameters.json
+	signoff sim $(CONFIG) noise_density --corner tt --at retention=0 --out build/model_noise
+	$(PYTHON) -m model.report build/model/spec/model/tt/parameters.json \
+		--noise build/model_noise/spec/noise_density/tt_retention_0.0/noise_density.txt
 
 # The table reads the whole run in RUN. Without one the script simulates each row's corners
 # itself, which takes well over an hour on two cores.

@@ -1,7 +1,12 @@
 """Tables of the model at one corner, from the parameters that its command bench fitted."""
 
 import argparse
+import math
 import sys
+
+import numpy as np
+
+from measure import MeasureError, read
 
 from . import simulate
 from .parameters import ParameterError, load
@@ -43,13 +48,23 @@ def line_step(p, low, high):
     return (vout.max() - before) * 1e3, (before - vout.min()) * 1e3
 
 
+def output_noise_uvrms(path):
+    """VOUT's noise over the density's band: the model has no noise sources, so this is the transistors' .noise."""
+    wave = read(path)
+    frequency = wave.scale
+    power = wave.real("density") ** 2
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency)))) * 1e6, frequency
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parameters", help="parameters.json written by the model bench")
+    parser.add_argument("--noise", help="noise_density.txt written by the noise_density bench at the same corner")
     arguments = parser.parse_args()
     try:
         p = load(arguments.parameters)
-    except ParameterError as error:
+        noise = output_noise_uvrms(arguments.noise) if arguments.noise else None
+    except (ParameterError, MeasureError) as error:
         print(f"model report: {error}", file=sys.stderr)
         sys.exit(1)
 
@@ -64,6 +79,10 @@ def main():
     print("| VIN | rise of VOUT | fall of VOUT |\n|---|---|---|")
     print(f"| 1.08 to 1.32 V | {up[0]:.1f} mV | {up[1]:.1f} mV |")
     print(f"| 1.32 to 1.08 V | {down[0]:.1f} mV | {down[1]:.1f} mV |")
+    if noise:
+        uvrms, frequency = noise
+        print(f"\nOutput noise {uvrms:.0f} uVrms from {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
+              f"from the transistors' .noise in {arguments.noise}, since the model has no noise sources")
 
 
 if __name__ == "__main__":

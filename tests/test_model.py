@@ -203,3 +203,29 @@ def test_unknown_parameter():
 def test_bench_refuses_to_run_outside_signoff():
     with pytest.raises(SimulationError, match="SIGNOFF_CORNER"):
         Corner({})
+
+
+# Tables
+
+def test_noise_of_a_flat_density(tmp_path):
+    from measure import write
+    from model.report import output_noise_uvrms
+    frequency = np.logspace(1, 5, 81)
+    write(tmp_path / "noise_density.txt", "frequency", frequency, {"density": np.full(81, 1e-7)})
+    uvrms, _ = output_noise_uvrms(tmp_path / "noise_density.txt")
+    assert uvrms == pytest.approx(1e-7 * math.sqrt(1e5 - 10) * 1e6, rel=1e-6)
+
+
+def test_noise_file_missing(tmp_path):
+    from measure import MeasureError
+    from model.report import output_noise_uvrms
+    with pytest.raises(MeasureError):
+        output_noise_uvrms(tmp_path / "noise_density.txt")
+
+
+def test_retention_is_one_segment_of_ten():
+    from model.compare import retention
+    p = retention(TYPICAL)
+    assert p["i_specific"] == pytest.approx(TYPICAL["i_specific"] / 10)
+    assert p["c_g"] == pytest.approx(TYPICAL["c_g"] / 10)
+    assert p["c_m"] == TYPICAL["c_m"]
