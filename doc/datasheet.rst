@@ -17,8 +17,9 @@ step. A slow error amplifier trims the DC level. The design is described in
 ``doc/design.rst``.
 
 Every figure in this datasheet comes from the schematic (hand-written
-netlists with the kit's models, junction areas and estimated wire loads).
-Nothing is drawn or extracted yet.
+netlists with the kit's models, junction areas and estimated wire loads),
+except those of the behavioural model, which say so. Nothing is drawn or
+extracted yet.
 
 Pins
 ----
@@ -590,6 +591,27 @@ its settled level. These figures are from ``signoff sim signoff/ldo.toml
 line --corner tt,ss_cold,ss_hot,ff_room,ff_hot --at retention=0,1`` on
 commit c11c314 (schematic), and the table above gives them by range. No row
 of the specification covers a line transient.
+
+Behavioural model
+-----------------
+
+The model (``doc/model.rst``) is a reduced-order description of the active
+range whose parameters come from block simulations at each corner. Its
+command bench compares its step from the minimum load to 5 mA in 1 us with
+the transistors' step at every corner, and the characteristics table gives
+both undershoots and their difference. The model matches the first dip and
+its timing closely. After the detector's pulse the transistors recover
+faster at tt than the model does, because their pulse lasts longer, and at
+ff_hot they slide further by the end of the ramp. The model's curves below
+are predictions of the model alone, not checked against the transistors
+beyond that one step.
+
+.. image:: plots/model_step.png
+   :alt: VOUT of the model and of the transistors through the 5 mA step at tt
+
+.. begin generated model
+
+.. end generated model
 
 Rows not met
 ------------

@@ -19,6 +19,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, loop, read
+from model import report as model_report
+from model import simulate as model_simulate
+from model.parameters import ParameterError, load as load_parameters
 
 CONFIG = "signoff/ldo.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_room", "ff_hot"]
@@ -76,6 +79,8 @@ ROWS = [
     ("VIN rise to VOUT back within 35 mV", "minimum load, retention", "line", "line", "rise_back_us", RETENTION, "us"),
     ("VIN fall to VOUT back within 35 mV", "minimum load, active", "line", "line", "fall_back_us", ACTIVE, "us"),
     ("VIN fall to VOUT back within 35 mV", "minimum load, retention", "line", "line", "fall_back_us", RETENTION, "us"),
+    ("Undershoot, minimum load to 5 mA in 1 us", "active, behavioural model", "whole", "model", "model_undershoot_mv", {}, "mV"),
+    ("Model against transistors, that undershoot", "active", "whole", "model", "undershoot_error_pct", {}, "%"),
     ("Largest settled error, whole-regulator sequence", "enable, ranges, load steps", "whole", "regulator", "settled_error_mv", {}, "mV"),
     ("VOUT at 5 mA, 30 mismatch samples", "ss_cold, VIN 1.08 V", "whole", "mc", "vout_full_v", {}, "V"),
 ]
@@ -114,9 +119,11 @@ def figures(folder):
     """Figures that a run printed, none if ngspice reported an error, as signoff voids such a run."""
     values = {}
     log = folder / "run.log"
+    if not log.is_file():
+        log = folder / "command.log"
     if not log.is_file() or ERROR.search(log.read_text(errors="replace")):
         return values
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "command.log", "post.log"):
         path = folder / log
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
@@ -220,7 +227,7 @@ def characteristics(bases):
         cells += [significant(min(every)), significant(typical[0]) if len(typical) == 1 else "",
                   significant(max(every))] if every else ["", "", ""]
         label = "S" if origin == "whole" else "D"
-        cells += [unit, "schematic", label, f"{len(every)} of {total}"]
+        cells += [unit, "model" if bench == "model" else "schematic", label, f"{len(every)} of {total}"]
         lines.append(cells)
         if gaps:
             missing.append(f"{parameter} ({conditions}): " + "; ".join(gaps))
@@ -396,6 +403,62 @@ def plot_wake(base):
     save(fig, "wake.png")
 
 
+def plot_model(base):
+    """The model's active step against the transistors' at tt, both from the whole run's model bench."""
+    folder = base / "spec" / "model" / "tt"
+    try:
+        parameters = load_parameters(folder / "parameters.json")
+    except ParameterError as error:
+        raise MeasureError(str(error)) from None
+    wave = read(folder / "blocks" / "step.txt")
+    t, vout = window(wave.real("time"), 419.5e-6, 423e-6, wave.real("v(vout)"))
+    time, model_vout, _, _, _ = model_simulate.load_step(parameters, parameters["i_load_min"], 5e-3, 1e-6,
+                                                         run_time=3.6e-6)
+    fig, axes = canvas(1, 1, 2.8)
+    axes[0, 0].plot(t - 420, vout, linewidth=0.8, label="transistors")
+    axes[0, 0].plot((time - model_simulate.STEP_START) * 1e6, model_vout - model_vout[0] + vout[0],
+                    linewidth=0.8, label="model")
+    axes[0, 0].set_xlabel("time from the start of the ramp (us)", fontsize=8)
+    axes[0, 0].set_ylabel("VOUT (V)", fontsize=8)
+    axes[0, 0].legend(fontsize=8)
+    save(fig, "model_step.png")
+
+
+def model_tables(base):
+    """Droop against step and edge, VOUT against load and the line steps, from the model at tt."""
+    parameters = load_parameters(base / "spec" / "model" / "tt" / "parameters.json")
+    lines = ["Undershoot from the minimum load, against the step and its edge:", ""]
+    lines += model_report.droop_table(parameters)
+    lines += ["", "Settled VOUT against load, with the EA and with VCTRL frozen at its idle level:", ""]
+    lines += model_report.load_table(parameters)
+    up = model_report.line_step(parameters, 1.08, 1.32)
+    down = model_report.line_step(parameters, 1.32, 1.08)
+    lines += ["", f"VIN 1.08 to 1.32 V in 1 us lifts the model's VOUT by {up[0]:.0f} mV, and 1.32 to 1.08 V "
+                  f"lowers it by {down[1]:.0f} mV, at the minimum load."]
+    return "\n".join(markdown_to_grid(lines))
+
+
+def markdown_to_grid(lines):
+    """The report's pipe tables as rst list tables."""
+    out = []
+    table = []
+    for line in lines + [""]:
+        if line.startswith("|"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            if not all(set(cell) <= {"-"} for cell in cells):
+                table.append(cells)
+            continue
+        if table:
+            out += [".. list-table::", "   :header-rows: 1", ""]
+            for row in table:
+                out.append("   * - " + row[0])
+                out += [f"     - {cell}" for cell in row[1:]]
+            out.append("")
+            table = []
+        out.append(line)
+    return out
+
+
 def plot_line(base):
     fig, axes = canvas(2, 1, 4.0)
     for retention, label in ((0, "active"), (1, "retention")):
@@ -482,7 +545,7 @@ def main():
     bases["whole"] = whole
 
     for plot, base in ((plot_load, "step"), (plot_loop, "loop"), (plot_psr, "psr_sweep"), (plot_noise, "noise_density"),
-                       (plot_startup, "startup"), (plot_wake, "wake"), (plot_line, "line")):
+                       (plot_startup, "startup"), (plot_wake, "wake"), (plot_line, "line"), (plot_model, "whole")):
         try:
             plot(bases[base])
         except MeasureError as error:
@@ -501,8 +564,14 @@ def main():
     area = (f"The schematic holds {mim:.0f} um2 of cap_cmim plate and {gate:.0f} um2 of MOS gate (W x L). This is the "
             f"sum of device areas from ``ip/``, not a drawn area.")
 
+    try:
+        model = model_tables(whole) + f"\n\nFrom the parameters that {whole_text} fitted at tt."
+    except (ParameterError, model_simulate.ModelError) as error:
+        model = f"No model tables: {error}."
+
     text = DATASHEET.read_text()
-    for name, block in (("characteristics", table), ("misses", miss_table), ("own misses", own_table), ("area", area)):
+    for name, block in (("characteristics", table), ("misses", miss_table), ("own misses", own_table), ("area", area),
+                        ("model", model)):
         text = replace_block(text, name, block)
     DATASHEET.write_text(text)
 
