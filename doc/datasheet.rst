@@ -875,3 +875,48 @@ The three netlists start the step from the same state. VOUT over the
 microsecond before the step agrees within 2 mV at every corner and range,
 except ff_room in retention, where the copy without the boost starts 6.8 mV
 higher (0.9166 V against 0.9098 V).
+
+The behavioural model's side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make compare-md`` ends with ``python3 -m model.compare build/model``, which
+runs the same three cases on the model with the parameters that ``make
+model`` fitted at each corner. Cutting MD's boost in the model removes MD's
+share of the fold and MBST together, and cutting the detector removes its
+pull, as in the copies of the schematic. The model fits and compares only
+the active range. Its retention figures use a tenth of the pass device and
+of its gate capacitance, an estimate that no comparison backs.
+
+The figures below come from the model, with parameters from ``signoff sim
+signoff/ldo.toml model -j 5 --out build/model`` on commit ce14e6b, whose
+model and blocks are those of this datasheet's commit.
+
+.. table:: The model's undershoot without MD's boost and without the detector's pull
+
+   =======  =========  ============  =======================  ===========================
+   Corner   Range      Product (mV)  Without MD's boost (mV)  Without boost and pull (mV)
+   =======  =========  ============  =======================  ===========================
+   tt       active     225           293                      542
+   tt       retention  154           183                      468
+   ss_cold  active     214           321                      504
+   ss_cold  retention  150           221                      438
+   ss_hot   active     208           331                      488
+   ss_hot   retention  184           240                      400
+   ff_room  active     214           225                      540
+   ff_room  retention  149           151                      468
+   ff_hot   active     210           292                      535
+   ff_hot   retention  145           161                      397
+   =======  =========  ============  =======================  ===========================
+
+Without both paths the model lands within 11 % of the transistors in the
+active range (488 to 542 mV against 503 to 568 mV), so the detector's share
+is about right in the model. MD's share is not. The model gives it 68 to
+123 mV at tt, ss_cold and ss_hot, where the transistors give it less than
+1 mV, and 82 mV at ff_hot against the transistors' 109 mV. Without MD the
+model's lowest point moves to the end of the ramp, while the transistors'
+stays in the first dip. The model's detector pulse is shorter than the
+transistors' (45 against 59 ns at tt), so the model needs MD to carry G
+through the rest of the ramp, where the transistors' longer pulse has
+already done it. The product figures agree within 15 %, but the model
+reaches them with a different balance of the two paths, which stands in
+``signoff/pending`` as model_shares.

@@ -468,3 +468,16 @@ keeps D1 near its trip. It lengthened the model's pulse to 350 ns at tt
 and moved the error at ff_hot from 14.4 to 17 %, so we took it out. The
 pulse's end depends on how fast VOUT comes back, which the model's first
 stage alone does not carry.
+
+Model detector pulse ended at its trip current
+----------------------------------------------
+Reading D1 in the detector block showed why the transistors' pulse is the
+longer one. Once the first stage beats its load, D1 falls onto the clamp
+and rides on it as a source follower, so it comes back past the second
+stage's threshold only when the stage's current has fallen nearly to the
+load's, about 25 nA at tt against a trip of 119 nA. The model now keeps
+the pulse on until the stage's current falls below that release current,
+read from the end of the fast droop's pulse in the block. At tt its pulse
+runs from 52 to 108 ns against the transistors' 49 to 108 ns, and with
+MD's boost cut the model's undershoot at tt is 234 mV, against 293 mV
+before and the transistors' 207 mV.

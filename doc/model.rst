@@ -84,8 +84,8 @@ time at full load, and the model's over its 4 us run.
 Agreement
 ---------
 
-From ``signoff sim signoff/ldo.toml model -j 5 --out build/model`` on the commit that added this file
-(schematic, kit models):
+From ``signoff sim signoff/ldo.toml model -j 5 --out build/model`` on commit ce14e6b (schematic, kit
+models):
 
 .. list-table::
    :header-rows: 1
@@ -101,19 +101,33 @@ From ``signoff sim signoff/ldo.toml model -j 5 --out build/model`` on the commit
      - 7.9 %
      - 69 and 72 ns
    * - ss_cold
-     - MODEL_SS_COLD
+     - 217.6 mV
+     - 213.9 mV
+     - 1.7 %
+     - 77 and 76 ns
    * - ss_hot
-     - MODEL_SS_HOT
+     - 187.8 mV
+     - 208.4 mV
+     - 10.9 %
+     - 77 and 598 ns
    * - ff_room
-     - MODEL_FF_ROOM
+     - 194.2 mV
+     - 214.1 mV
+     - 10.2 %
+     - 61 and 65 ns
    * - ff_hot
      - 245.7 mV
      - 210.3 mV
      - 14.4 %
      - 1000 and 1000 ns
 
-At ff_hot the minimum is the slide at the end of the ramp in both, with the detector quiet after its first
-pulse and the fold held at MC2's limit.
+We read both waveforms at tt, ss_hot and ff_hot. The first 60 ns agree within a few millivolts at every one
+of them, up to the detector's firing. At ff_hot the minimum is the slide at the end of the ramp in both,
+with the detector quiet after its first pulse and the fold held at MC2's limit, and the transistors slide
+further (246 against 210 mV). At ss_hot the model's first dip is 200 mV against the transistors' 186 mV,
+and its lowest point is a later slide at 598 ns that the transistors do not show (163 mV at 1 us). At tt
+the transistors come back to the starting level 150 ns into the ramp, while the model is still 112 mV
+low, because the transistors' detector pulse lasts 59 ns against the model's 45 ns.
 
 Where the model and the transistors part
 ----------------------------------------
@@ -123,7 +137,8 @@ ss_cold and from 200 to 319 mV at ss_hot, and its minimum to the end of the ramp
 undershoot stays at 217 and 187 mV with the minimum in the first dip (``signoff sim`` of the model bench on
 a copy with the patch, ss_cold and ss_hot). So the model gives MD more weight late in the ramp than the
 transistors do, and the comparison row catches the fault through that gap rather than through a deeper
-transistor dip.
+transistor dip. ``make compare-md`` shows the same gap with MD's boost cut outright (``doc/datasheet.rst``,
+"Undershoot with and without the dynamic bias"), and it stands in ``signoff/pending`` as model_shares.
 
 Other figures
 -------------

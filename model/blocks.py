@@ -279,10 +279,10 @@ def excess_path(corner, netlist_text):
 
 
 def detector(corner):
-    """The droop detector under droops of 2 and 5 mV/ns: its first stage, its delay and its pull on G.
+    """The droop detector under droops of 2 and 5 mV/ns: its first stage, its trip and release, and the pull.
 
-    The delay is the one that makes both droops fire at the same stage current, so the
-    trip current and the delay of the second stage come apart.
+    The pulse starts once the stage's current passes its trip, and D1 then rides on the
+    clamp, so the pulse ends only once the current has fallen nearly back to the load's.
     """
     vdd = corner.vdd
     stage = ids("xdr.xmcg", "nmos")
@@ -313,6 +313,7 @@ def detector(corner):
     slow = (t > 2.0e-6) & (t < 2.5e-6)
     _, v1 = fit.exponential(-(source - source_0)[slow], istage[slow], 1.5 * i_stage, 2e-6)
 
+    # the trip current and the delay that fire both droops alike, then the current at the pulse's end
     fire_slow = fit.first_crossing(t, droop, vdd / 2, rising=True, start=2.0e-6)
     fire_fast = fit.first_crossing(t, droop, vdd / 2, rising=True, start=30.0e-6)
     if not (fire_slow < 6e-6 and fire_fast < 34e-6):
@@ -323,14 +324,19 @@ def detector(corner):
     best = int(np.argmin(np.abs(log_slow - log_fast)))
     if abs(log_slow[best] - log_fast[best]) > 0.2:
         raise SimulationError("no single delay fires both droops at one stage current")
+    delay = float(delays[best])
     i_trip = float(np.exp(0.5 * (log_slow[best] + log_fast[best])))
+    end_fast = fit.first_crossing(t, droop, vdd / 2, rising=False, start=fire_fast)
+    i_off = float(np.interp(end_fast - delay, t, istage))
+    if not i_off > i_stage:
+        raise SimulationError(f"the pulse ends at {i_off:.3g} A of stage current, not above its idle {i_stage:.3g} A")
 
-    fired_high = (t > 30.0e-6) & (t < 34e-6) & (droop > vdd / 2)
+    fast = (t > 30.0e-6) & (t < 34e-6)
+    fired_high = fast & (droop > vdd / 2)
     fired_low = (t > 60.0e-6) & (droop > vdd / 2)
     if not fired_low.any():
         raise SimulationError("the detector did not fire with G low")
     i_pull = float(ipull[fired_high].max())
     ratio_low = min(float(ipull[fired_low].max()) / i_pull, 0.999)
-    return {"stage_ratio": ratio, "i_stage": i_stage, "n_stage": v1 / thermal,
-            "i_trip": i_trip, "t_delay": float(delays[best]), "i_pull": i_pull,
-            "v_pull": -0.15 / np.log(1 - ratio_low)}
+    return {"stage_ratio": ratio, "i_stage": i_stage, "n_stage": v1 / thermal, "i_trip": i_trip, "i_off": i_off,
+            "t_delay": delay, "i_pull": i_pull, "v_pull": -0.15 / np.log(1 - ratio_low)}

@@ -24,7 +24,9 @@ with
     I_boost = I_S,B F((vg - V_T,B) / n_B) / (1 + exp(-(ln I_X - ln I_on) / w))
                                                           MBST, source on G, once XD trips its inverter
     I_pull  = fired(t - t_d) I_P (1 - exp(-vg / V_P))       detector's pull on G
-    fired   = I_0 exp(-vs / (n_s Vt)) > I_trip              first stage beats its load
+    fired   set once I_0 exp(-vs / (n_s Vt)) passes I_trip, cleared once it falls below I_off:
+            the first stage beats its load, and D1 then rides on the clamp until the stage's
+            excess over the load has nearly gone
 """
 
 import math
@@ -118,6 +120,6 @@ class Regulator:
         dvs = (p["c_stage_couple"] * dvout + i_stage - p["i_stage"]) / p["c_stage"]
         return dvout, dvg, dvd, dvs
 
-    def fires(self, vs):
+    def stage_current(self, vs):
         p = self.p
-        return p["i_stage"] * math.exp(min(-vs / (p["n_stage"] * p["thermal"]), 60.0)) > p["i_trip"]
+        return p["i_stage"] * math.exp(min(-vs / (p["n_stage"] * p["thermal"]), 60.0))

@@ -19,7 +19,7 @@ NAMES = {
     "log_i_on": ("", True), "boost_width": ("", False), "i_specific_boost": ("A", False),
     "v_threshold_boost": ("V", True), "n_boost": ("", False),
     "c_stage_couple": ("F", False), "c_stage": ("F", False), "i_stage": ("A", False), "n_stage": ("", False),
-    "i_trip": ("A", False), "t_delay": ("s", False), "i_pull": ("A", False), "v_pull": ("V", False),
+    "i_trip": ("A", False), "i_off": ("A", False), "t_delay": ("s", False), "i_pull": ("A", False), "v_pull": ("V", False),
 }
 
 

@@ -54,6 +54,7 @@ def transient(parameters, i_start, load, vin=None, md=True, detector=True, pass_
     regulator = Regulator(p, md=md, detector=detector, pass_law=pass_law)
     state = np.array([vout, vg, 0.0, 0.0])
     delay = max(1, round(p["t_delay"] / dt))
+    fired = False
     steps = int(run_time / dt)
     time = np.arange(steps + 1) * dt
     record = np.empty((steps + 1, 3))
@@ -66,8 +67,9 @@ def transient(parameters, i_start, load, vin=None, md=True, detector=True, pass_
 
     for k in range(steps + 1):
         t = time[k]
-        history.append(regulator.fires(state[3]))
-        fired = history[k - delay] if k >= delay else False
+        history.append(regulator.stage_current(state[3]))
+        seen = history[k - delay] if k >= delay else p["i_stage"]
+        fired = seen > p["i_trip"] or (fired and seen > p["i_off"])
         record[k] = (state[0], state[1], 1.0 if fired else 0.0)
         if k == steps:
             break

@@ -14,13 +14,14 @@ TYPICAL = {
     "a_fold": 0.1545, "a_load_g": 0.05191, "a_release": 0.3408, "boost_width": 0.08382, "c_couple": 1.018e-12,
     "c_g": 5.548e-13, "c_m": 5.964e-12, "c_out": 5.035e-11, "c_stage": 2.036e-13, "c_stage_couple": 2.002e-13,
     "i_fold": 1.509e-08, "i_fold_max": 2.636e-05, "i_load_g": 9.977e-09, "i_load_min": 1e-07,
-    "i_pull": 3.716e-05, "i_release": 1.378e-08, "i_release_max": 6.547e-05, "i_specific": 0.000188,
-    "i_specific_boost": 4.351e-07, "i_specific_md": 1.13e-07, "i_stage": 1.479e-08, "i_sub": 8.306e-08,
-    "i_trip": 1.189e-07, "k_couple": 0.9876, "k_excess": 3.564, "k_release": 10.16, "lambda_pass": 0.55,
-    "log_i_on": -13.4, "n_boost": 0.928, "n_mc1": 1.234, "n_md": 1, "n_pass": 1.308, "n_stage": 1.383,
-    "pass_fit_rms": 0.05334, "replica_ratio": 807.8, "t_delay": 1.205e-08, "tau_couple": 2.156e-05,
-    "thermal": 0.02586, "v_pull": 0.346, "v_threshold": 0.395, "v_threshold_boost": 0.458,
-    "v_threshold_md": 0.318, "vctrl": 0.7198, "vin": 1.2, "vout_0": 0.9, "vsg_md": 0.2837,
+    "i_off": 2.574e-08, "i_pull": 3.716e-05, "i_release": 1.378e-08, "i_release_max": 6.547e-05,
+    "i_specific": 0.000188, "i_specific_boost": 4.351e-07, "i_specific_md": 1.13e-07, "i_stage": 1.479e-08,
+    "i_sub": 8.306e-08, "i_trip": 1.189e-07, "k_couple": 0.9876, "k_excess": 3.564, "k_release": 10.16,
+    "lambda_pass": 0.55, "log_i_on": -13.4, "n_boost": 0.928, "n_mc1": 1.234, "n_md": 1, "n_pass": 1.308,
+    "n_stage": 1.383, "pass_fit_rms": 0.05334, "replica_ratio": 807.8, "t_delay": 1.205e-08,
+    "tau_couple": 2.156e-05, "thermal": 0.02586, "v_pull": 0.346, "v_threshold": 0.395,
+    "v_threshold_boost": 0.458, "v_threshold_md": 0.318, "vctrl": 0.7198, "vin": 1.2, "vout_0": 0.9,
+    "vsg_md": 0.2837,
 }
 
 
@@ -107,8 +108,16 @@ def test_detector_fires_on_a_droop_after_its_delay():
 
 def test_detector_stays_quiet_on_a_rising_output():
     regulator = Regulator(TYPICAL)
-    assert not regulator.fires(+0.2)
-    assert regulator.fires(-0.2)
+    assert regulator.stage_current(+0.2) < TYPICAL["i_off"] < TYPICAL["i_trip"]
+    assert regulator.stage_current(-0.2) > TYPICAL["i_trip"]
+
+
+def test_detector_pulse_outlasts_its_trip():
+    time, _, _, pulled, _ = simulate.load_step(TYPICAL, TYPICAL["i_load_min"], 5e-3, 1e-6, md=False,
+                                               run_time=0.4e-6, dt=40e-12)
+    p = dict(TYPICAL, i_off=TYPICAL["i_trip"])
+    _, _, _, short, _ = simulate.load_step(p, p["i_load_min"], 5e-3, 1e-6, md=False, run_time=0.4e-6, dt=40e-12)
+    assert pulled.sum() > short.sum() > 0
 
 
 def test_release_pulls_gate_up_and_droop_pulls_it_down():

@@ -85,8 +85,10 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 | `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` (everything but pass segments 1 to 9) and the top level `ldo` |
 | `benches/` | plain ngspice decks, one a bench, with their Python post scripts in `benches/post/` |
 | `measure/` | the measurement code: waveform reader, undershoot, overshoot, settling, phase margin from Tian's injections |
+| `model/` | the behavioural model written as its equations, its block simulations and fits, and its command bench |
+| `scripts/` | the datasheet generator, the comparison without MD and the pass-device sweep |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code on synthetic waveforms, and netlist rules |
-| `doc/` | the datasheet with its plots, design notes, the design review table and the design failures met |
+| `tests/` | tests of the measurement code and the model on cases with a known answer, netlist rules, and the planted faults |
+| `doc/` | the datasheet with its plots, design notes, the model, the design review table and the design failures met |
 
-The macro's datasheet is `doc/datasheet.rst`. The design is described in `doc/design.rst`, the review findings and their coverage in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
+The datasheet is `doc/datasheet.rst`. The design is described in `doc/design.rst`, the model in `doc/model.rst`, the review findings and their coverage in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
