@@ -599,10 +599,10 @@ The model (``doc/model.rst``) is a reduced-order description of the active
 range whose parameters come from block simulations at each corner. Its
 command bench compares its step from the minimum load to 5 mA in 1 us with
 the transistors' step at every corner, and the characteristics table gives
-both undershoots and their difference. The model matches the first dip and
-its timing closely. After the detector's pulse the transistors recover
-faster at tt than the model does, because their pulse lasts longer, and at
-ff_hot they slide further by the end of the ramp. The model's curves below
+both undershoots and their difference. The model matches the droop up to
+the detector's firing, and the pulse's length, closely. Its first dip is
+about 30 mV deeper at tt and it comes back more slowly, and at ff_hot the
+transistors slide further by the end of the ramp. The model's curves below
 are predictions of the model alone, not checked against the transistors
 beyond that one step.
 
@@ -888,35 +888,33 @@ the active range. Its retention figures use a tenth of the pass device and
 of its gate capacitance, an estimate that no comparison backs.
 
 The figures below come from the model, with parameters from ``signoff sim
-signoff/ldo.toml model -j 5 --out build/model`` on commit ce14e6b, whose
-model and blocks are those of this datasheet's commit.
+signoff/ldo.toml model`` at each corner on commit aa47507, whose model and
+blocks are those of this datasheet's commit.
 
 .. table:: The model's undershoot without MD's boost and without the detector's pull
 
    =======  =========  ============  =======================  ===========================
    Corner   Range      Product (mV)  Without MD's boost (mV)  Without boost and pull (mV)
    =======  =========  ============  =======================  ===========================
-   tt       active     225           293                      542
-   tt       retention  154           183                      468
-   ss_cold  active     214           321                      504
-   ss_cold  retention  150           221                      438
-   ss_hot   active     208           331                      488
-   ss_hot   retention  184           240                      400
-   ff_room  active     214           225                      540
+   tt       active     225           234                      542
+   tt       retention  154           155                      468
+   ss_cold  active     214           255                      504
+   ss_cold  retention  150           152                      438
+   ss_hot   active     200           263                      488
+   ss_hot   retention  144           151                      400
+   ff_room  active     214           220                      540
    ff_room  retention  149           151                      468
-   ff_hot   active     210           292                      535
-   ff_hot   retention  145           161                      397
+   ff_hot   active     210           289                      535
+   ff_hot   retention  143           155                      397
    =======  =========  ============  =======================  ===========================
 
 Without both paths the model lands within 11 % of the transistors in the
 active range (488 to 542 mV against 503 to 568 mV), so the detector's share
-is about right in the model. MD's share is not. The model gives it 68 to
-123 mV at tt, ss_cold and ss_hot, where the transistors give it less than
-1 mV, and 82 mV at ff_hot against the transistors' 109 mV. Without MD the
-model's lowest point moves to the end of the ramp, while the transistors'
-stays in the first dip. The model's detector pulse is shorter than the
-transistors' (45 against 59 ns at tt), so the model needs MD to carry G
-through the rest of the ramp, where the transistors' longer pulse has
-already done it. The product figures agree within 15 %, but the model
-reaches them with a different balance of the two paths, which stands in
+is about right in the model. MD's share is right at tt and ff_room (9 and
+6 mV against the transistors' -1 and 4 mV) and about right at ff_hot (79
+against 109 mV), but the model gives MD 41 mV at ss_cold and 63 mV at
+ss_hot, where the transistors give it nothing. Without MD the model's
+lowest point at those two corners moves to the end of the ramp, while the
+transistors' stays in the first dip. So the model leans on MD late in the
+ramp at the slow corners more than the transistors do. This stands in
 ``signoff/pending`` as model_shares.

@@ -33,7 +33,8 @@ The currents are the following.
   MBST's strength is an EKV law in G, since its source is G itself.
 - The detector's first stage is a common-gate device whose current grows exponentially as S is coupled
   down. The detector fires when that current passes the trip current, a fixed delay later, and pulls G
-  down by I_P (1 - exp(-G / V_P)).
+  down by I_P (1 - exp(-G / V_P)). The pulse holds until the current falls below a release current near
+  the stage's load, because D1 rides on its clamp until then.
 - G's load and the pull-ups lose their drain headroom as G nears VIN, and the pulls on G as G nears ground.
 
 Block simulations
@@ -69,7 +70,7 @@ copied from the netlist with a check of their wiring, so a renamed or rewired de
      - the stage's law, the trip current, the delay, the pull
 
 The delay and the trip current are taken together as the pair that makes both droops fire at one stage
-current. Reading the trip from D1 crossing its middle gave a trip that a slow droop passes without firing.
+current, and the release current is the stage's current one delay before the fast droop's pulse ends.
 
 The command bench
 -----------------
@@ -84,7 +85,7 @@ time at full load, and the model's over its 4 us run.
 Agreement
 ---------
 
-From ``signoff sim signoff/ldo.toml model -j 5 --out build/model`` on commit ce14e6b (schematic, kit
+From ``signoff sim signoff/ldo.toml model --corner C`` at each corner on commit aa47507 (schematic, kit
 models):
 
 .. list-table::
@@ -107,9 +108,9 @@ models):
      - 77 and 76 ns
    * - ss_hot
      - 187.8 mV
-     - 208.4 mV
-     - 10.9 %
-     - 77 and 598 ns
+     - 200.1 mV
+     - 6.5 %
+     - 77 and 80 ns
    * - ff_room
      - 194.2 mV
      - 214.1 mV
@@ -117,28 +118,29 @@ models):
      - 61 and 65 ns
    * - ff_hot
      - 245.7 mV
-     - 210.3 mV
-     - 14.4 %
+     - 209.8 mV
+     - 14.6 %
      - 1000 and 1000 ns
 
-We read both waveforms at tt, ss_hot and ff_hot. The first 60 ns agree within a few millivolts at every one
-of them, up to the detector's firing. At ff_hot the minimum is the slide at the end of the ramp in both,
-with the detector quiet after its first pulse and the fold held at MC2's limit, and the transistors slide
-further (246 against 210 mV). At ss_hot the model's first dip is 200 mV against the transistors' 186 mV,
-and its lowest point is a later slide at 598 ns that the transistors do not show (163 mV at 1 us). At tt
-the transistors come back to the starting level 150 ns into the ramp, while the model is still 112 mV
-low, because the transistors' detector pulse lasts 59 ns against the model's 45 ns.
+We read both waveforms at tt, ss_hot and ff_hot. The first 60 ns agree within a few millivolts at each of
+them, up to the detector's firing. The detector's pulse runs from 52 to 108 ns in the model and from 49 to
+108 ns in the transistors at tt. The model's first dip is deeper by about 30 mV at tt (206 against
+176 mV at 80 ns, where the transistors already turn), and the model comes back more slowly: 61 mV low at
+150 ns, where the transistors are back at their starting level. Later in the ramp both sit 110 to 125 mV
+low. At ff_hot the minimum is the slide at the end of the ramp in both, with the detector quiet after its
+first pulse and the fold held at MC2's limit, and the transistors slide further (246 against 210 mV).
 
 Where the model and the transistors part
 ----------------------------------------
 
-The planted fault that draws MD ten times too long moves the model's undershoot from 216 to 273 mV at
-ss_cold and from 200 to 319 mV at ss_hot, and its minimum to the end of the ramp, while the transistors'
-undershoot stays at 217 and 187 mV with the minimum in the first dip (``signoff sim`` of the model bench on
-a copy with the patch, ss_cold and ss_hot). So the model gives MD more weight late in the ramp than the
-transistors do, and the comparison row catches the fault through that gap rather than through a deeper
-transistor dip. ``make compare-md`` shows the same gap with MD's boost cut outright (``doc/datasheet.rst``,
-"Undershoot with and without the dynamic bias"), and it stands in ``signoff/pending`` as model_shares.
+The planted fault that draws MD ten times too long moves the model's undershoot from 225 to 230 mV at tt,
+from 214 to 242 mV at ss_cold and from 200 to 262 mV at ss_hot, with its minimum at the end of the ramp at
+the slow corners. The transistors' undershoot stays at 207, 217 and 187 mV, with the minimum in the first
+dip (``signoff sim`` of the model bench on a copy with the patch, commit aa47507). So the model gives MD
+more weight late in the ramp at the slow corners than the transistors do, and the comparison row catches
+the fault at ss_hot (40 %) through that gap rather than through a deeper transistor dip. ``make
+compare-md`` shows the same gap with MD's boost cut outright (``doc/datasheet.rst``, "Undershoot with and
+without the dynamic bias"), and it stands in ``signoff/pending`` as model_shares.
 
 Other figures
 -------------

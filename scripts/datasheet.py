@@ -434,7 +434,8 @@ def model_tables(base):
     up = model_report.line_step(parameters, 1.08, 1.32)
     down = model_report.line_step(parameters, 1.32, 1.08)
     lines += ["", f"VIN 1.08 to 1.32 V in 1 us lifts the model's VOUT by {up[0]:.0f} mV, and 1.32 to 1.08 V "
-                  f"lowers it by {down[1]:.0f} mV, at the minimum load."]
+                  f"lowers it by {down[1]:.0f} mV, at the minimum load. The model runs only 3 us past each edge, "
+                  f"so it leaves out the slow fall that the transistors show tens of microseconds after VIN falls."]
     return "\n".join(markdown_to_grid(lines))
 
 
