@@ -42,7 +42,9 @@ def transistor_step(corner):
     """The step bench's active-range step on the cells of this run."""
     deck = (ROOT / "benches" / "step.sp").read_text()
     dut = (ROOT / "benches" / "dut.spice").read_text()
-    own = {".include fixture.spice": (ROOT / "benches" / "fixture.spice").read_text(),
+    # The release at 520 us is all that the undershoot needs, so the run stops 20 us after it.
+    own = {"tran 0.05u 700u": "tran 0.05u 540u",
+           ".include fixture.spice": (ROOT / "benches" / "fixture.spice").read_text(),
            ".include dut.spice": top_level() + "\n" + "\n".join(
                line for line in dut.splitlines() if not line.lower().startswith(".include"))}
     title, rest = deck.split("\n", 1)

@@ -68,11 +68,11 @@ def pass_device(vsg, vsd, current, thermal, floor=1e-8, output_slopes=np.arange(
         return best
 
     rms, specific, threshold, slope, output = best_for(
-        np.arange(0.0, 1.0, 0.01), np.arange(0.6, 2.5, 0.02), output_slopes)
+        np.arange(0.0, 1.0, 0.02), np.arange(0.6, 2.5, 0.05), output_slopes)
     fine_outputs = np.arange(max(0.0, output - 0.25), output + 0.2501, 0.05) if len(output_slopes) > 1 else output_slopes
     rms, specific, threshold, slope, output = best_for(
-        np.arange(threshold - 0.01, threshold + 0.0101, 0.001),
-        np.arange(slope - 0.02, slope + 0.0201, 0.002), fine_outputs)
+        np.arange(threshold - 0.02, threshold + 0.0201, 0.002),
+        np.arange(slope - 0.05, slope + 0.0501, 0.005), fine_outputs)
     return {"i_specific": specific, "v_threshold": threshold, "n_pass": slope,
             "lambda_pass": output, "pass_fit_rms": rms}
 

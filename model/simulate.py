@@ -7,7 +7,7 @@ import numpy as np
 from .equations import Regulator, headroom, scalar_pass
 
 STEP_START = 0.1e-6
-TIME_STEP = 20e-12
+TIME_STEP = 40e-12
 RUN_TIME = 4e-6
 
 
