@@ -602,9 +602,12 @@ the transistors' step at every corner, and the characteristics table gives
 both undershoots and their difference. The model matches the droop up to
 the detector's firing, and the pulse's length, closely. Its first dip is
 about 30 mV deeper at tt and it comes back more slowly, and at ff_hot the
-transistors slide further by the end of the ramp. The model's curves below
-are predictions of the model alone, not checked against the transistors
-beyond that one step.
+transistors slide further by the end of the ramp. After the ramp the model's VOUT climbs
+above 1 V, while the transistors' comes back to 0.9 V, because the model
+holds VCTRL where the EA left it and the transistors' VCTRL falls with the
+droop. So the model is fit for the droop and not for the settling. The
+model's curves below are predictions of the model alone, not checked
+against the transistors beyond that one step.
 
 .. image:: plots/model_step.png
    :alt: VOUT of the model and of the transistors through the 5 mA step at tt

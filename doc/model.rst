@@ -85,8 +85,8 @@ time at full load, and the model's over its 4 us run.
 Agreement
 ---------
 
-From ``signoff sim signoff/ldo.toml model --corner C`` at each corner on commit aa47507 (schematic, kit
-models):
+From ``signoff run signoff/ldo.toml`` inside ``bash .ci/run`` on a fresh clone of commit fa5cf7f
+(schematic, kit models):
 
 .. list-table::
    :header-rows: 1
@@ -98,13 +98,13 @@ models):
      - Minimum, transistors and model
    * - tt
      - 208.2 mV
-     - 224.5 mV
-     - 7.9 %
+     - 224.0 mV
+     - 7.6 %
      - 69 and 72 ns
    * - ss_cold
      - 217.6 mV
-     - 213.9 mV
-     - 1.7 %
+     - 214.0 mV
+     - 1.6 %
      - 77 and 76 ns
    * - ss_hot
      - 187.8 mV
@@ -113,22 +113,23 @@ models):
      - 77 and 80 ns
    * - ff_room
      - 194.2 mV
-     - 214.1 mV
-     - 10.2 %
+     - 214.2 mV
+     - 10.3 %
      - 61 and 65 ns
    * - ff_hot
      - 245.7 mV
-     - 209.8 mV
-     - 14.6 %
+     - 212.2 mV
+     - 13.6 %
      - 1000 and 1000 ns
 
-We read both waveforms at tt, ss_hot and ff_hot. The first 60 ns agree within a few millivolts at each of
+We read both waveforms at tt, ss_hot and ff_hot, in the model bench's runs of commit aa47507, whose model
+differs from fa5cf7f only in its integration step and the pass fit's first grid. The first 60 ns agree within a few millivolts at each of
 them, up to the detector's firing. The detector's pulse runs from 52 to 108 ns in the model and from 49 to
 108 ns in the transistors at tt. The model's first dip is deeper by about 30 mV at tt (206 against
 176 mV at 80 ns, where the transistors already turn), and the model comes back more slowly: 61 mV low at
 150 ns, where the transistors are back at their starting level. Later in the ramp both sit 110 to 125 mV
 low. At ff_hot the minimum is the slide at the end of the ramp in both, with the detector quiet after its
-first pulse and the fold held at MC2's limit, and the transistors slide further (246 against 210 mV).
+first pulse and the fold held at MC2's limit, and the transistors slide further (246 against 212 mV).
 
 Where the model and the transistors part
 ----------------------------------------
@@ -138,9 +139,18 @@ from 214 to 242 mV at ss_cold and from 200 to 262 mV at ss_hot, with its minimum
 the slow corners. The transistors' undershoot stays at 207, 217 and 187 mV, with the minimum in the first
 dip (``signoff sim`` of the model bench on a copy with the patch, commit aa47507). So the model gives MD
 more weight late in the ramp at the slow corners than the transistors do, and the comparison row catches
-the fault at ss_hot (40 %) through that gap rather than through a deeper transistor dip. ``make
+the fault at ss_hot (40.4 % in the run of fa5cf7f) through that gap rather than through a deeper transistor dip. ``make
 compare-md`` shows the same gap with MD's boost cut outright (``doc/datasheet.rst``, "Undershoot with and
 without the dynamic bias"), and it stands in ``signoff/pending`` as model_shares.
+
+After the ramp the two part again. In the transistors VCTRL falls by about 140 mV with the droop and stays
+there for microseconds (tt, read from a rerun of the step bench's run with VCTRL saved), so VOUT comes back
+to 0.9 V within 3 us. The model holds VCTRL where the EA left it, so once the load is steady its VOUT
+climbs toward 1.05 V, where the FVF alone balances 5 mA at the idle VCTRL (the frozen column of ``make
+model``'s load table), and is at 1.02 V 3.5 us after the ramp starts (``doc/plots/model_step.png``). So
+the model is fit for the droop and not for the settling that follows. The minimum comes before this part
+at every corner, at the end of the ramp at the latest. This stands in ``signoff/pending`` as
+model_settling.
 
 Other figures
 -------------

@@ -33,7 +33,7 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on the commit "Pending list from the run after the merges", which ends `SIGNOFF OPEN` (only this README and the pending texts changed after it). Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. "No figure" means that ngspice stopped before the run ended (see `doc/failures.rst`, "Time step collapse"), or that the post refused a run that does not show what the row asks for.
+All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit fa5cf7f ("Model bench: shorter transistor step, coarser first grid of the pass fit, 40 ps model step"), which ends `SIGNOFF OPEN` with both planted faults caught (only the docs and the pending texts changed after it). Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. "No figure" means that ngspice stopped before the run ended (see `doc/failures.rst`, "Time step collapse"), or that the post refused a run that does not show what the row asks for.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ All figures come from the schematic (hand-written netlists with the kit's models
 | Start-up to 2% of the settled VOUT (startup) | at most 300 us | 201 us | ss_cold, minimum load | met |
 | Whole regulator, typical (function_typ) | at most 35 mV | 23.5 mV | tt | met |
 | Whole regulator, every corner (function) | at most 35 mV | 58.3 mV | ff_hot, a release phase | missed, pending |
-| Model against transistors (model_undershoot) | at most 20 % | no model yet | | pending |
+| Model against transistors, active undershoot (model_undershoot) | at most 20 % | 13.6 % (1.6 to 13.6), model 212 mV against 246 mV | ff_hot | met, model and schematic |
 | Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.30 dB | | missed, gates nothing |
 | Quiescent current, stretch (iq_stretch) | at most 150 nA | 118 nA | tt | met |
 
@@ -60,10 +60,13 @@ Rows of our own, from the same run:
 | Start-up at 5 mA with RANGE pulled up (range_startup) | at most 300 us | 240 us at tt | no figure at ff_hot, pending |
 | Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 42.5 ns at ss_hot | no figure at tt and ss_cold, pending |
 | Idle current of each mismatch sample (mc_idle) | at most 300 nA | 103 nA over 26 samples | 4 samples stop, pending |
+| The model's own active undershoot (model_undershoot_active) | at most 300 mV | 224 mV at tt (200 to 224), from the model | met |
 
 The regulator sequence's rows (every phase's dip and sag, the second step after a release) are listed in `signoff/ldo.toml`. Those met are the retention and active steps, the range entry and the 500 uA load in retention. Those not met stand in `signoff/pending` with their figures.
 
-A droop or a low VOUT now holds the active range until RANGE is released. So in the regulator and wake benches a 500 uA step or a loaded retention entry leaves the regulator active, and the posts withhold the wake figures of a wake that starts in the active range rather than report a wake that did not happen. Output noise from .noise at the minimum load was 117 uVrms from 10 Hz to 100 kHz before the detector went in (`signoff sim signoff/ldo.toml noise --corner tt`, schematic), a bench that no row uses, so the full run leaves it out.
+A droop or a low VOUT now holds the active range until RANGE is released. So in the regulator and wake benches a 500 uA step or a loaded retention entry leaves the regulator active, and the posts withhold the wake figures of a wake that starts in the active range rather than report a wake that did not happen. Output noise from .noise at the minimum load is 119 uVrms from 10 Hz to 100 kHz at tt (`signoff sim signoff/ldo.toml noise_density --corner tt --at retention=0`, schematic), a bench that no row uses, so the full run leaves it out.
+
+The model (`doc/model.rst`) matches the transistors' active undershoot within 14 % at every corner, and its detector pulse runs as long as the transistors'. It still leans on MD late in the ramp at ss_cold and ss_hot, where the transistors do not (`make compare-md`, and model_shares in `signoff/pending`). The planted fault that draws MD ten times too long is caught by model_undershoot at ss_hot (40.4 %) through that gap.
 
 ## Using it
 
@@ -73,7 +76,7 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs numpy and pytest into a venv under `build/`, then runs `make test`: the measurement and netlist tests, then `signoff run signoff/ldo.toml` over every corner, and prints `signoff/pending` (about 10 minutes on 8 cores) |
+| `bash .ci/run` | installs numpy and pytest into a venv under `build/`, then runs `make test`: the measurement and netlist tests, then `signoff run signoff/ldo.toml` over every corner, and prints `signoff/pending` (about 25 minutes on 8 cores) |
 | `make typ` | the whole regulator at the typical corner: start-up, load steps, .ac loop gain (Tian's double injection at G and VCTRL), .noise and the whole-regulator sequence |
 
 `make typ` and the other simulation targets exit non-zero while a row they run is missed. Other targets are `make corners RANGE=active` (or `RANGE=retention`), `make mc VIN=1.08` (the fixed-seed 30-sample mismatch set at ss, 0 C), `make pass-sweep` (the pass device's leakage and drive sweep), `make model` (the model's command bench at every corner and its tables at tt), `make datasheet` (the plots and tables of `doc/datasheet.rst`, from the whole run in `build/signoff/ldo` or another named by `RUN=`, and its own runs for the curves, the line transient, noise, supply rejection and the hot idle current) and `make compare-md` (the load step at every corner without MD's boost and without the detector's pull, on the transistors and on the model, recorded in `doc/datasheet.rst`).
