@@ -526,6 +526,9 @@ def main():
         bases[name] = OUT / name
         if not (args.reuse and bases[name].is_dir()):
             simulate(name, bench, corners, conditions)
+            (OUT / f"{name}.commit").write_text(commit_of(ROOT) + "\n")
+    own_commits = sorted({(OUT / f"{name}.commit").read_text().strip() if (OUT / f"{name}.commit").is_file()
+                          else "unknown" for name in SIMS})
 
     whole = Path(args.signoff)
     whole = whole if whole.is_absolute() else ROOT / whole
@@ -555,7 +558,8 @@ def main():
     rows, missing = characteristics(bases)
     header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source", "Run", "Runs"]
     table = list_table("Characteristics", header, rows, [28, 20, 7, 7, 7, 6, 9, 4, 7])
-    table += f"\n\nS is {whole_text}. D is ``make datasheet`` (``python3 scripts/datasheet.py``) on commit {commit_of(ROOT)}."
+    table += (f"\n\nS is {whole_text}. D is ``make datasheet`` (``python3 scripts/datasheet.py``), its runs on "
+              f"commit {' and '.join(own_commits)}.")
     if missing:
         table += " These runs gave no figure:\n\n" + "\n".join(f"- {line}" for line in missing)
     header = ["Row", "Limit", "Result", "Reason"]
