@@ -450,6 +450,24 @@ are written by ``make datasheet``.
      - schematic
      - D
      - 4 of 5
+   * - Undershoot, minimum load to 5 mA in 1 us
+     - active, behavioural model
+     - 200
+     - 224
+     - 224
+     - mV
+     - model
+     - S
+     - 5 of 5
+   * - Model against transistors, that undershoot
+     - active
+     - 1.62
+     - 7.61
+     - 13.6
+     - %
+     - model
+     - S
+     - 5 of 5
    * - Largest settled error, whole-regulator sequence
      - enable, ranges, load steps
      - 23.5
@@ -469,7 +487,7 @@ are written by ``make datasheet``.
      - S
      - 26 of 30
 
-S is ``signoff run signoff/ldo.toml`` on commit 33f967e. D is ``make datasheet`` (``python3 scripts/datasheet.py``) on commit c11c314. These runs gave no figure:
+S is ``signoff run signoff/ldo.toml`` on commit fa5cf7f. D is ``make datasheet`` (``python3 scripts/datasheet.py``), its runs on commit c11c314. These runs gave no figure:
 
 - Droop detector firing after the ramp starts (retention, 500 uA in 1 us): ff_hot_retention_1: the detector did not fire
 - Phase margin, least of five loads and two probes (active): ss_cold_retention_0: no operating point
@@ -614,6 +632,74 @@ against the transistors beyond that one step.
 
 .. begin generated model
 
+Undershoot from the minimum load, against the step and its edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 0.1 us edge
+     - 0.3 us edge
+     - 1 us edge
+     - 3 us edge
+   * - 0.5 mA
+     - 224 mV
+     - 174 mV
+     - 145 mV
+     - 142 mV
+   * - 1 mA
+     - 260 mV
+     - 204 mV
+     - 159 mV
+     - 141 mV
+   * - 2 mA
+     - 303 mV
+     - 239 mV
+     - 181 mV
+     - 150 mV
+   * - 5 mA
+     - 372 mV
+     - 291 mV
+     - 224 mV
+     - 174 mV
+
+
+Settled VOUT against load, with the EA and with VCTRL frozen at its idle level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - VOUT with the EA
+     - VOUT with VCTRL frozen
+   * - 0.1 uA
+     - 900.0 mV
+     - 899.7 mV
+   * - 1 uA
+     - 900.0 mV
+     - 900.4 mV
+   * - 10 uA
+     - 900.0 mV
+     - 906.7 mV
+   * - 100 uA
+     - 900.0 mV
+     - 939.4 mV
+   * - 500 uA
+     - 900.0 mV
+     - 982.4 mV
+   * - 1000 uA
+     - 900.0 mV
+     - 1003.3 mV
+   * - 5000 uA
+     - 900.0 mV
+     - 1053.7 mV
+
+
+VIN 1.08 to 1.32 V in 1 us lifts the model's VOUT by 166 mV, and 1.32 to 1.08 V lowers it by 11 mV, at the minimum load. The model runs only 3 us past each edge, so it leaves out the slow fall that the transistors show tens of microseconds after VIN falls.
+
+
+From the parameters that ``signoff run signoff/ldo.toml`` on commit fa5cf7f fitted at tt.
+
 .. end generated model
 
 Rows not met
@@ -645,15 +731,11 @@ both undershoots) are judged on the schematic until the layout exists.
    * - mismatch_vout
      - at least 0.85 V
      - 4 of 30 runs gave no value
-     - the 26 samples that complete stay at 0.887 V or more at 5 mA, against 0.85 V. Samples 9, 13, 25 and 29 stop, 450 us into the run, where the 5 mA ramp starts.
+     - the 26 samples that complete stay at 0.887 V or more at 5 mA, against 0.85 V. Samples 9, 13 and 29 stop 450 us into the run, where the 5 mA ramp starts, and sample 25 at 5 us, at the EN edge.
    * - function
      - at most 35 mV
      - 58.3182 mV (at most 35) at ff_hot
      - 58.3 mV at ff_hot against 35 mV, in a release phase. The other corners give 23.5 to 28.5 mV.
-   * - model_undershoot
-     - at most 20 %
-     - there is no [[bench]] named model yet
-     - the behavioural model and its command bench are not built yet.
 
 .. end generated misses
 
@@ -676,7 +758,7 @@ The rows below are our own, beyond the specification's.
    * - mc_idle
      - at most 300 nA
      - 4 of 30 runs gave no value
-     - the 26 samples that complete idle at 84 to 103 nA. Samples 9, 13, 25 and 29 stop where the 5 mA ramp starts.
+     - the 26 samples that complete idle at 84 to 103 nA. Samples 9, 13 and 29 stop where the 5 mA ramp starts, and sample 25 at the EN edge.
    * - dip_step_after_release
      - at most 300 mV
      - 337.444 mV (at most 300) at ss_cold
