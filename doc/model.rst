@@ -24,9 +24,10 @@ The currents are the following.
 - The adaptive replica carries I_pass over the replica ratio read from segment 0's replica units. A share of
   it adds to the fold's sink (a_F) and to G's load (a_G).
 - MC1 at a fixed VCTRL is exponential in VOUT, since the EA is far too slow to move within a step. Its
-  idle current is where the fold's sink and G's load balance, which is what the EA settles for.
+  idle current is where the fold's sink and G's load balance, which is what the EA settles for. The
+  transistors' VCTRL does fall with a droop, which the model leaves out (see below).
 - The fold passes the sink's current less MC1's, up to the most that MC2 can carry at the corner's VBC2.
-  At ff_hot that is 1.2 uA, against 26 uA at tt, which is why VOUT slides at the end of the ramp there.
+  At ff_hot that is 1.4 uA, against 26 uA at tt, which is why VOUT slides at the end of the ramp there.
 - The release pull-up is ten times MC1's copy above its threshold.
 - MD's gate follows a droop by k_c and returns with R x Cc. MD follows an EKV law. Its excess over the
   subtractor reaches the fold with gain k_X and turns MBST on along a logistic in the log of the excess.
