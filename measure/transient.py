@@ -117,12 +117,18 @@ def last_on_level(y, level, swing, before):
     return on_level[-1]
 
 
+def undershoot(t, vout, start, end):
+    """Fall of VOUT below its level over the LEVEL_WINDOW before start, and the time of its lowest point."""
+    level = average(t, vout, start - LEVEL_WINDOW, start)
+    times, during = segment(t, vout, start, end)
+    lowest = int(np.argmin(during))
+    return level - during[lowest], times[lowest], level
+
+
 def step_response(t, vout, iload, imd=None):
     rise_start, rise_end, fall_start, fall_end = load_edges(t, iload)
 
-    level_before_rise = average(t, vout, rise_start - LEVEL_WINDOW, rise_start)
-    _, during_high = segment(t, vout, rise_start, fall_start)
-    undershoot = level_before_rise - during_high.min()
+    fall, _, _ = undershoot(t, vout, rise_start, fall_start)
 
     level_before_fall = average(t, vout, fall_start - LEVEL_WINDOW, fall_start)
     _, after_fall = segment(t, vout, fall_start, t[-1])
@@ -132,7 +138,7 @@ def step_response(t, vout, iload, imd=None):
     settle = settle_time(t, vout, fall_end, VOUT_TARGET, VOUT_BAND)
 
     figures = {
-        "undershoot_mv": undershoot * 1e3,
+        "undershoot_mv": fall * 1e3,
         "overshoot_mv": overshoot * 1e3,
         "settle_us": settle * 1e6,
         "settle_rise_us": settle_rise * 1e6,

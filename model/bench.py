@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, read, report, transient
+from measure import MeasureError, report, transient
 
 from . import blocks, simulate
 from .equations import thermal_voltage
@@ -57,11 +57,9 @@ def transistor_step(corner):
     t = wave.real("time")
     vout = wave.real("v(vout)")
     # The undershoot alone, so that a run that never settles afterwards still gives its droop.
-    start, _, fall, _ = transient.load_edges(t, wave.real("iload"))
-    before = transient.average(t, vout, start - transient.LEVEL_WINDOW, start)
-    times, during = transient.segment(t, vout, start, fall)
-    lowest = int(np.argmin(during))
-    return (before - during[lowest]) * 1e3, times[lowest] - start
+    start, _, end, _ = transient.load_edges(t, wave.real("iload"))
+    fall, lowest, _ = transient.undershoot(t, vout, start, end)
+    return fall * 1e3, lowest - start
 
 
 def figures():

@@ -1,6 +1,5 @@
 """Block simulations that give the model its parameters, one deck a block."""
 
-import re
 from pathlib import Path
 
 import numpy as np

@@ -48,11 +48,15 @@ def pass_current(i_specific, v_threshold, n_pass, lambda_pass, thermal, vsg, vsd
     return i_specific * (forward - reverse) * (1 + lambda_pass * np.asarray(vsd))
 
 
+def ekv(pinch, thermal):
+    """F(x) of the EKV law, for one scalar."""
+    return math.log1p(math.exp(min(pinch / (2 * thermal), 200.0))) ** 2
+
+
 def scalar_pass(p, vsg, vsd):
     pinch = (vsg - p["v_threshold"]) / p["n_pass"]
-    two_vt = 2 * p["thermal"]
-    forward = math.log1p(math.exp(min(pinch / two_vt, 200.0))) ** 2
-    reverse = math.log1p(math.exp(min((pinch - vsd) / two_vt, 200.0))) ** 2
+    forward = ekv(pinch, p["thermal"])
+    reverse = ekv(pinch - vsd, p["thermal"])
     return p["i_specific"] * (forward - reverse) * (1 + p["lambda_pass"] * vsd)
 
 
@@ -85,14 +89,11 @@ class Regulator:
 
         i_md = 0.0
         if self.md:
-            pinch = (p["vsg_md"] - vd - p["v_threshold_md"]) / p["n_md"]
-            i_md = p["i_specific_md"] * math.log1p(math.exp(min(pinch / (2 * vt), 200.0))) ** 2
+            i_md = p["i_specific_md"] * ekv((p["vsg_md"] - vd - p["v_threshold_md"]) / p["n_md"], vt)
         i_excess = max(0.0, i_md - p["i_sub"])
         i_boost = 0.0
         if self.md and i_excess > 0:
-            drive = max(vg, 0.0)
-            pinch = (drive - p["v_threshold_boost"]) / p["n_boost"]
-            strength = p["i_specific_boost"] * math.log1p(math.exp(min(pinch / (2 * vt), 200.0))) ** 2
+            strength = p["i_specific_boost"] * ekv((max(vg, 0.0) - p["v_threshold_boost"]) / p["n_boost"], vt)
             i_boost = strength / (1 + math.exp(-(math.log(i_excess) - p["log_i_on"]) / p["boost_width"]))
 
         i_sink = p["i_fold"] + p["a_fold"] * i_replica + p["k_excess"] * i_excess
@@ -101,7 +102,7 @@ class Regulator:
                 + min(p["k_release"] * max(0.0, i_mc1 - p["i_release"] - p["a_release"] * i_replica),
                       p["i_release_max"])) * headroom(vin - vg, vt)
 
-        i_stage = p["i_stage"] * math.exp(min(-vs / (p["n_stage"] * vt), 60.0))
+        i_stage = self.stage_current(vs)
         i_pull = 0.0
         if self.detector and fired_before:
             i_pull = p["i_pull"] * (1 - math.exp(-max(vg, 0.0) / p["v_pull"]))

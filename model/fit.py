@@ -83,10 +83,8 @@ def logistic(log_drive, output, level=0.5):
     if not top > 0:
         raise FitError("the output never rises")
     order = np.argsort(log_drive)
-    x, y = log_drive[order], output[order] / top
-    low = np.interp(0.1, np.maximum.accumulate(y), x)
-    centre = np.interp(level, np.maximum.accumulate(y), x)
-    high = np.interp(0.9, np.maximum.accumulate(y), x)
+    x, y = log_drive[order], np.maximum.accumulate(output[order] / top)
+    low, centre, high = np.interp([0.1, level, 0.9], y, x)
     # 10 to 90 % of a logistic spans 4.39 widths
     width = max((high - low) / 4.39, 1e-3)
     return float(top), float(centre), float(width)

@@ -10,8 +10,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -154,19 +152,17 @@ def waveform_figures(folder, retention):
     vout = wave.real("v(vout)")
     iload = wave.real("iload")
     rise_start, _, fall_start, _ = transient.load_edges(t, iload)
-    level = transient.average(t, vout, rise_start - transient.LEVEL_WINDOW, rise_start)
-    times, during_high = transient.segment(t, vout, rise_start, fall_start)
-    lowest = np.argmin(during_high)
+    fall, lowest, level = transient.undershoot(t, vout, rise_start, fall_start)
 
     budget = STEP_POST.BUDGET_RETENTION_NS if retention else STEP_POST.BUDGET_ACTIVE_NS
     figures = transient.detector_timing(
         t, iload, wave.real("v(xdut.xcore.droop)"), wave.real("ipull"), budget)
     figures.update(
-        undershoot_mv=(level - during_high[lowest]) * 1e3,
+        undershoot_mv=fall * 1e3,
         md_peak_ua=wave.real("imd").max() * 1e6,
         vout_before_v=level,
-        lowest_us=(times[lowest] - rise_start) * 1e6,
-        still_falling=times[lowest] > fall_start - transient.LEVEL_WINDOW)
+        lowest_us=(lowest - rise_start) * 1e6,
+        still_falling=lowest > fall_start - transient.LEVEL_WINDOW)
     return figures
 
 
