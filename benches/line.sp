@@ -27,8 +27,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) v(range) v(xdut.xcore.xrange.join) v(xdut.xcore.g) v(xdut.xcore.vctrl) v(xdut.xcore.xea.ve)
-* Steps are capped, since ngspice restarts the kit's OSDI transistors from a rejected
-* step's last iterate, and one large failed step can then fail all the way down.
+* Steps are capped as in the recorded runs. The collapsed steps that first called for the
+* cap came from loose tolerances (doc/failures.rst), which the configuration now sets.
 tran 0.1u 1300u 0 100n
 let range = v(range)
 let join = v(xdut.xcore.xrange.join)

@@ -15,8 +15,8 @@ ILOAD load 0 pwl(0 0 450u 0 451u 5m)
 .control
 set num_threads=1
 save v(vout) i(vin) i(vsense) v(ibias_pin)
-* Steps are capped, since ngspice restarts the kit's OSDI transistors from a rejected
-* step's last iterate, and one large failed step can then fail all the way down.
+* Steps are capped as in the recorded runs. The collapsed steps that first called for the
+* cap came from loose tolerances (doc/failures.rst), which the configuration now sets.
 tran 0.5u 560u 0 100n
 
 * ground current over the last 50 us before the ramp

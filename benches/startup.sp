@@ -13,8 +13,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(en)
-* Steps are capped, since ngspice restarts the kit's OSDI transistors from a rejected
-* step's last iterate, and one large failed step can then fail all the way down.
+* Steps are capped as in the recorded runs. The collapsed steps that first called for the
+* cap came from loose tolerances (doc/failures.rst), which the configuration now sets.
 tran 0.2u 1500u 0 100n
 wrdata startup.txt v(vout) v(en)
 .endc

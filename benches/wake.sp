@@ -26,8 +26,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(range) v(phase) v(xdut.gate_sw) v(xdut.xcore.g)
-* Steps are capped, since ngspice restarts the kit's OSDI transistors from a rejected
-* step's last iterate, and one large failed step can then fail all the way down.
+* Steps are capped as in the recorded runs. The collapsed steps that first called for the
+* cap came from loose tolerances (doc/failures.rst), which the configuration now sets.
 tran 0.1u 680u 0 50n
 let phase = v(phase)
 let range = v(range)

@@ -258,14 +258,31 @@ Time step collapse: VREF was only the first node in the list
 --------------------------------------------------------------
 ngspice names the first node of the netlist that has not converged, and in
 our benches that is VREF. With the fixture's lines moved below the
-regulator, the same run named ibias_pin instead. The failures come at fast
-events, where one large step fails and ngspice then restarts the kit's OSDI
-transistors from the failed iterate, so every smaller step fails too. Any
-small change moved them (a device removed, gmin, KLU, the integration
-method), which is what hid the cause. The long benches now cap the time step
-and the local nodes carry 5 fF of estimated wire load. Of the runs that had
-stopped at the corners, the start-up, the regulator and the wake runs we
-tried now finish at all five corners but a few (signoff/pending).
+regulator, the same run named ibias_pin instead. The failures came at fast
+events, and any small change moved them (a device removed, gmin, KLU, the
+integration method), which is what hid the cause. We first put them down to
+ngspice restarting the kit's OSDI transistors from a failed iterate, capped
+the time step of the long benches and gave the local nodes 5 fF of estimated
+wire load. That let most runs finish, but four mismatch samples, the start-up
+with RANGE pulled up at ff_hot and two load-regulation runs at the mixed
+corners still stopped. The restart was not the cause (see the next note).
+
+Time step collapse: tolerances too loose for nanoamp currents
+-------------------------------------------------------------
+ngspice's default absolute tolerances are 1 pA and 10 fC. Our control nodes
+carry 5 to 30 fF and their currents are a few nA, so 10 fC is a volt on such
+a node, and Newton could accept a step whose charge was still wrong by that
+much. The next step then failed and the step size collapsed. With
+abstol=1e-15 and chgtol=1e-17 in the configuration's options all 30
+mismatch samples and the ff_hot start-up with RANGE pulled up finish. Runs
+that finished before keep their figures within about 2 % (the idle current
+at tt and 1.32 V is 118.5 nA either way, and the transistors' active
+undershoot at tt is 210.6 against 208.2 mV; doc/design.rst, Simulation
+notes). The block simulations of the model
+keep ngspice's default abstol in their DC sweeps, since with the new value
+the pass device's sweeps ran past the deck's time limit and the fold's sweep
+stopped at a point that did not converge. The step caps stay in the long
+benches, because the recorded figures were made with them.
 
 Retention taken again after a droop
 -----------------------------------
@@ -481,3 +498,46 @@ read from the end of the fast droop's pulse in the block. At tt its pulse
 runs from 52 to 108 ns against the transistors' 49 to 108 ns, and with
 MD's boost cut the model's undershoot at tt is 234 mV, against 293 mV
 before and the transistors' 207 mV.
+
+False operating points in the loop bench
+----------------------------------------
+The loop bench took each .ac's operating point from DC Newton with hints,
+then gmin and source stepping, then a 300 us transient from whatever iterate
+those left. At ss_cold it landed with VOUT at 0.50 V at the minimum load in
+both ranges, and every .ac ran its own fallback, so the two runs of one
+probe could linearise two different states. A longer transient operating
+point (ngspice's optran, 1.5 ms) carried from one load point to the next did
+not work either. An op or .ac run leaves the simulator's state overwritten
+with its own small-signal solution, so the next transient started from
+nonsense (VOUT at -0.9 V after one .ac). A transient from every node at zero
+stopped with a collapsed step at both loads we tried (the minimum load and
+1.5 mA), and ran only at the full 5 mA that a mistyped load drew (next
+note). The bench now settles each point in a transient of its own
+from EN, writes the node voltages, and sets every node of the .ac deck to
+them with .nodeset, with DC Newton alone allowed to find the point. Each
+.ac's operating point is copied into its results and checked against the
+settling run. Every corner and load point then has a regulating operating
+point, and the margin at ss_cold is 51.5 degrees.
+
+Loop bench load that ignored its share
+--------------------------------------
+The loop bench's load was written I={full - iload_min}*v(share)*v(ramp).
+ngspice puts each parameter of a braced expression in parentheses on its
+own, so the line became 5m - 100n*v(share)*v(ramp), and every point drew
+the full 5 mA. It is now ({full}-{iload_min})*v(share)*v(ramp). No other
+deck combines a braced expression with more terms in a B source.
+
+Load climbs that forced the active range in the loop bench
+-----------------------------------------------------------
+The first settling runs ramped the load linearly from the minimum to the
+point's share in 50 us. In retention at tt the climb to 500 uA (10 uA/us
+from 100 nA) dipped VOUT to 0.81 V and the low-VOUT latch forced the active
+range, so that point was refused. A load growing by a factor of e every
+40 us held retention at tt and ss_cold, but at ff_room the climb to 15 uA
+kept VOUT sinking for 250 us, and the latch forced the active range at
+0.874 V, 26 mV low and still inside the window. The settling runs now climb
+on the load-regulation bench's staircase, each level reached in 20 us and
+held for 60 us, which the retention range survives at every corner. That a
+steady climb from the minimum load leaves the retention range is the
+weakness listed as retention_slew, and the latch's threshold inside the
+window is listed as good_threshold.

@@ -97,3 +97,4 @@ def margins(frequency, T):
         gain_margin = np.min(-gain_at_minus180)
 
     return phase_margin, 10 ** unity.min(), gain_margin
+

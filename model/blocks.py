@@ -19,6 +19,11 @@ set wr_singlescale
 set wr_vecnames
 """
 
+# DC sweeps keep ngspice's default abstol, with which their fits were made. With the benches'
+# nanoamp tolerances the pass device's six sweeps run past the deck's time limit, and the
+# fold's sweep stops at a point that does not converge.
+DC_OPTIONS = ".option abstol=1e-12\n"
+
 BIAS = """IBS 0 ibias 10n
 RBS ibias 0 10G
 XBIAS vin 0 ibias vin 0 nb pb vbc2 ldo_bias
@@ -69,7 +74,7 @@ def pass_device(corner):
     sweeps = "".join(f"alter VO dc = {vdd - vsd:.4f}\ndc VG {vdd - 1.0:.4f} {vdd:.4f} 2m\n"
                      f"let ipass = i(vo)\nlet ireplica = i(va)\nwrdata pass_{k}.txt ipass ireplica\n"
                      for k, vsd in enumerate(vsds))
-    deck = (corner.preamble("model block: pass device") +
+    deck = (corner.preamble("model block: pass device") + DC_OPTIONS +
             f"VIN vin 0 {vdd}\nVG g 0 {vdd}\nVO vout 0 {VREF}\nVA adb 0 0.3\n"
             "XP vin vout g g adb ldo_pass_unit\n" + segments + "\n" +
             CONTROL + sweeps + ".endc\n.end\n")
@@ -120,7 +125,7 @@ def fold(corner, i_replica_low, i_replica_high):
     saved = " ".join((mc1,) + sink + load + (pull_up,))
 
     def deck(title, vctrl, i_replica, sweep, output):
-        return (corner.preamble(f"model block: fold, {title}") + BIAS +
+        return (corner.preamble(f"model block: fold, {title}") + DC_OPTIONS + BIAS +
                 f"VIN vin 0 {vdd}\nVREFS vref 0 {VREF}\nVRDY ready 0 {vdd}\n"
                 f"VO vout 0 {VREF}\nVC vctrl 0 {vctrl}\nVG g 0 {vdd - 0.35:.4f}\nIR 0 adb {i_replica:.6g}\n"
                 "XFVF vin 0 vout vctrl g g f adb ibias nb pb vbc2 vin 0 ready rb su sub det vref ldo_fvf\n" +

@@ -55,9 +55,9 @@ def instance(netlist_text, subckt, name):
     raise SimulationError(f"subcircuit {subckt} has no instance {name}")
 
 
-def run(corner, name, deck, outputs):
-    """Run one deck in the corner's folder and read the waveforms it writes."""
-    folder = corner.folder / "blocks"
+def run(corner, name, deck, outputs, folder="blocks"):
+    """Run one deck in a folder of the corner's and read the waveforms it writes."""
+    folder = corner.folder / folder
     folder.mkdir(exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)

@@ -337,7 +337,7 @@ def plot_loop(base):
     fig, axes = canvas(2, 1, 4.0)
     for point, load in ((1, "minimum load"), (5, "5 mA")):
         for probe, style in (("g", "-"), ("ctrl", "--")):
-            frequency, T = return_ratio(folder / f"loop_{probe}_{point}.txt")
+            frequency, T = return_ratio(folder / f"point_{point}" / f"loop_{probe}.txt")
             label = f"{load}, {'G' if probe == 'g' else 'VCTRL'}"
             axes[0, 0].semilogx(frequency, 20 * np.log10(np.abs(T)), style, linewidth=0.8, label=label)
             axes[1, 0].semilogx(frequency, loop.phase_deg(T), style, linewidth=0.8)

@@ -149,3 +149,4 @@ def test_phase_wraps_past_minus_180():
 def test_bad_loops_fail(T, message):
     with pytest.raises(MeasureError, match=message):
         margins(FREQUENCY, T)
+

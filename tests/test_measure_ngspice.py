@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from measure import read
+from measure import read, write
 
 
 def ngspice(deck, folder):
@@ -52,9 +52,24 @@ def exact_loop(frequency):
     return first_stage * zi / (1e3 + zi)
 
 
+def settled_point(folder):
+    """The settling run and operating points of a loop point, as the loop bench writes them."""
+    time = np.linspace(0, 1.2e-3, 121)
+    write(folder / "settle.txt", "time", time, {
+        "v(vin)": np.full(time.size, 1.2), "v(asked)": np.zeros(time.size), "v(vout)": np.full(time.size, 0.9),
+        "v(xdut.xcore.ready)": np.full(time.size, 1.2), "v(xdut.xcore.xrange.retain)": np.zeros(time.size)})
+    frequency = np.logspace(0, 8, 5)
+    for probe in ("g", "ctrl"):
+        write(folder / f"op_{probe}.txt", "frequency", frequency,
+              {f"{name}{run}": np.full(frequency.size, value, complex)
+               for run in ("1", "2") for name, value in (("vout", 0.9), ("ready", 1.2), ("retain", 0.0))})
+
+
 def test_tian_files_from_ngspice(tmp_path):
+    (tmp_path / "point_1").mkdir()
     ngspice("tian_loop.sp", tmp_path)
-    wave = read(tmp_path / "loop_g_1.txt")
+    settled_point(tmp_path / "point_1")
+    wave = read(tmp_path / "point_1" / "loop_g.txt")
     assert wave.names == ["frequency", "va1", "vb1", "ip1", "va2", "vb2", "ip2"]
     assert all(np.iscomplexobj(wave[name]) for name in wave.names[1:])
 

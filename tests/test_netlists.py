@@ -155,7 +155,7 @@ op
     assert not empty, f"devices with zero junction area: {empty[:5]}"
 
 
-# The loop deck repeats ldo_core and ldo with the two breaks opened: G splits into GA (driven by the
+# The loop bench repeats ldo_core and ldo with the two breaks opened: G splits into GA (driven by the
 # fold) and GB (the pass gates), VCTRL into CA (driven by the EA) and CB (MC1's gate).
 PROBE_NETS = {"GA": "G", "GB": "G", "CA": "VCTRL", "CB": "VCTRL"}
 
@@ -165,9 +165,9 @@ def wiring(elements, rename=None):
     return sorted(" ".join(rename.get(word, word) for word in words) for words in elements)
 
 
-def test_loop_deck_repeats_the_core(subcircuits):
-    deck = subcircuits_of(ROOT / "benches" / "loop.sp", strict=False)
-    assert {"loop_core", "loop_top"} <= set(deck), "benches/loop.sp must define loop_core and loop_top"
+def test_loop_bench_repeats_the_core(subcircuits):
+    deck = subcircuits_of(ROOT / "benches" / "loop_circuit.spice", strict=False)
+    assert {"loop_core", "loop_top"} <= set(deck), "benches/loop_circuit.spice must define loop_core and loop_top"
 
     probed = deck["loop_core"]
     used = {word for words in probed["elements"] for word in words}

@@ -4,55 +4,63 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure import MeasureError, loop, read, report
+from measure import MeasureError, loop, operating, read, report
 
 PROBES = ("g", "ctrl")
 
 
-def break_points(folder):
-    """Loop file numbers of each probe, 1 to N and the same for both."""
-    numbers = {probe: [] for probe in PROBES}
-    for path in folder.glob("loop_*.txt"):
-        match = re.fullmatch(r"loop_(.+)_(\d+)\.txt", path.name)
-        if not match or match[1] not in PROBES:
-            raise MeasureError(f"{path}: not a loop file of a known probe ({', '.join(PROBES)})")
-        numbers[match[1]].append(int(match[2]))
+def points(folder):
+    """The load points' folders, point_1 to point_N."""
+    numbers = []
+    for path in folder.glob("point_*"):
+        match = re.fullmatch(r"point_(\d+)", path.name)
+        if not match or not path.is_dir():
+            raise MeasureError(f"{path}: not a load point's folder")
+        numbers.append(int(match[1]))
+    numbers.sort()
+    if not numbers:
+        raise MeasureError(f"{folder}: no point_<k> folders")
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise MeasureError(f"the load points are numbered {numbers}, expected 1 to N")
+    return [(k, folder / f"point_{k}") for k in numbers]
 
+
+def checked_point(k, folder):
+    """VOUT and its drift at point k, once its settling run and every .ac run pass the check."""
+    state, asked, vin = operating.settled_run(folder / "settle.txt")
+    runs = []
     for probe in PROBES:
-        numbers[probe].sort()
-        if not numbers[probe]:
-            raise MeasureError(f"{folder}: no loop_{probe}_<k>.txt files")
-        if numbers[probe] != list(range(1, len(numbers[probe]) + 1)):
-            raise MeasureError(f"loop_{probe} files are numbered {numbers[probe]}, expected 1 to N")
-    if numbers["g"] != numbers["ctrl"]:
-        raise MeasureError(f"loop_g has files {numbers['g']} but loop_ctrl has {numbers['ctrl']}")
-    return numbers["g"]
+        runs += operating.carried(folder / f"op_{probe}.txt", ("1", "2"))
+    return operating.operating_point(k, state, runs, asked, vin)
 
 
 def figures():
     folder = report.run_folder()
-    ks = break_points(folder)
 
-    per_file = {}
+    result = {}
     margins = {probe: [] for probe in PROBES}
     crossovers = []
     gain_margins = []
-    for probe in PROBES:
-        for k in ks:
-            wave = read(folder / f"loop_{probe}_{k}.txt")
+    drifts = []
+    for k, point in points(folder):
+        vout, drift = checked_point(k, point)
+        result[f"vout_op_{k}_v"] = vout
+        drifts.append(drift)
+        for probe in PROBES:
+            wave = read(point / f"loop_{probe}.txt")
             vectors = [wave.complex(name) for name in ("va1", "vb1", "ip1", "va2", "vb2", "ip2")]
             try:
                 T = loop.return_ratio(*vectors)
                 phase_margin, crossover, gain_margin = loop.margins(wave.real("frequency"), T)
             except MeasureError as error:
                 raise MeasureError(f"{wave.path}: {error}")
-            per_file[f"pm_{probe}_{k}_deg"] = phase_margin
+            result[f"pm_{probe}_{k}_deg"] = phase_margin
             margins[probe].append(phase_margin)
             crossovers.append(crossover)
             if gain_margin is not None:
                 gain_margins.append(gain_margin)
 
-    result = dict(per_file)
+    result["op_drift_mv"] = max(drifts) * 1e3
     result["pm_g_deg"] = min(margins["g"])
     result["pm_ctrl_deg"] = min(margins["ctrl"])
     result["pm_deg"] = min(result["pm_g_deg"], result["pm_ctrl_deg"])

@@ -30,7 +30,7 @@ let ip1 = ac1.i(vg)
 let va2 = ac2.v(va)
 let vb2 = ac2.v(vb)
 let ip2 = ac2.i(vg)
-wrdata loop_g_1.txt va1 vb1 ip1 va2 vb2 ip2
+wrdata point_1/loop_g.txt va1 vb1 ip1 va2 vb2 ip2
 
 alter Vctrl acmag=1
 ac dec 50 10 1g
@@ -43,6 +43,6 @@ let ip1 = ac3.i(vctrl)
 let va2 = ac4.v(n1)
 let vb2 = ac4.v(nc)
 let ip2 = ac4.i(vctrl)
-wrdata loop_ctrl_1.txt va1 vb1 ip1 va2 vb2 ip2
+wrdata point_1/loop_ctrl.txt va1 vb1 ip1 va2 vb2 ip2
 .endc
 .end

@@ -1,0 +1,154 @@
+"""Benches whose analysis needs the enabled operating point: a settling run, then the bench's deck.
+
+The settling run starts from EN on the bench's own circuit and load, and writes every node
+voltage where it ends. The bench's deck then sets every node there with .nodeset and finds its
+operating point by DC Newton alone. Each operating point is checked against the settling run
+before any figure of the bench is printed.
+"""
+
+import argparse
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, operating, report
+from model.ngspice import Corner, SimulationError, run
+
+CIRCUITS = ("dut.spice", "loop_circuit.spice")
+OWN_PARAMETERS = ("share", "retention")
+NODE = re.compile(r"\.ic\s+(v\(\S+\))\s*=\s*(\S+)")
+FIGURE = re.compile(r"\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
+
+
+def inlined(text, netlist):
+    """A bench file with the bench files it includes written in, and the cells left to signoff's netlist."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = (BENCHES / words[1]).resolve()
+            if path.parent == ROOT / "ip":
+                cell = path.stem
+                if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.M | re.I):
+                    lines.append(inlined(path.read_text(), netlist))
+                continue
+            if path.parent == BENCHES and path.is_file():
+                lines.append(inlined(path.read_text(), netlist))
+                continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def parameter_lines(text):
+    """The deck's own .param lines for the share of the full load and the range."""
+    return {name: match[0] for name in OWN_PARAMETERS
+            for match in [re.search(rf"^\.param {name}=.*$", text, re.M)] if match}
+
+
+def deck(corner, text, parameters):
+    """A deck for this corner's run, its title first, with these .param lines in place of its own."""
+    title, rest = text.split("\n", 1)
+    for name in OWN_PARAMETERS:
+        rest = re.sub(rf"^\.param {name}=.*\n", "", rest, flags=re.M)
+    lines = "".join(line + "\n" for line in parameters.values())
+    return corner.preamble(title) + lines + inlined(rest, corner.netlist.read_text()) + "\n"
+
+
+def circuit_of(text, name):
+    found = [circuit for circuit in CIRCUITS if f".include {circuit}" in text]
+    if len(found) != 1:
+        raise SimulationError(f"benches/{name} must include exactly one of {', '.join(CIRCUITS)}")
+    return found[0]
+
+
+def nodesets(path):
+    """The node voltages that wrnodev wrote, as .nodeset lines."""
+    if not path.is_file():
+        raise SimulationError(f"{path}: the settling run wrote no node voltages")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        match = NODE.fullmatch(line.strip())
+        if not match:
+            raise SimulationError(f"{path}: not a node voltage line: {line!r}")
+        lines.append(f".nodeset {match[1]}={match[2]}")
+    if not lines:
+        raise SimulationError(f"{path}: no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def settle_and_run(corner, name, parameters, folder, outputs):
+    """The settling run and then the bench's deck, both in folder; returns the deck's log."""
+    text = (BENCHES / name).read_text()
+    if "share" not in parameters:
+        raise SimulationError(f"benches/{name} needs a '.param share=' line")
+    settling = (BENCHES / "settle.sp").read_text().replace(".include dut.spice", f".include {circuit_of(text, name)}")
+    run(corner, "settle", deck(corner, settling, parameters), ["settle.txt"], folder)
+    place = corner.folder / folder
+    (place / "settled_nodeset.spice").write_text(nodesets(place / "settle_nodes.txt"))
+    run(corner, Path(name).stem, deck(corner, text, parameters), outputs, folder)
+    return (place / f"{Path(name).stem}.log").read_text()
+
+
+def printed_figures(log):
+    """The figure lines that the bench's deck printed, in order."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.fullmatch(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def single(corner, name):
+    log = settle_and_run(corner, name, parameter_lines((BENCHES / name).read_text()), ".", ["operating.txt"])
+    state, asked, vin = operating.settled_run(corner.folder / "settle.txt")
+    runs = operating.carried(corner.folder / "operating.txt")
+    vout, drift = operating.operating_point(1, state, runs, asked, vin)
+    figures = {"vout_op_v": vout, "op_drift_mv": drift * 1e3}
+    printed = printed_figures(log)
+    if not printed:
+        raise MeasureError(f"benches/{name} printed no figure")
+    figures.update(printed)
+    return figures
+
+
+def points(corner, name, shares, post):
+    parameters = parameter_lines((BENCHES / name).read_text())
+    for k, share in enumerate(shares, start=1):
+        parameters["share"] = f".param share={share:g}"
+        settle_and_run(corner, name, parameters, f"point_{k}", [])
+    spec = importlib.util.spec_from_file_location("bench_post", ROOT / post)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.figures()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("deck", help="the bench's deck in benches/")
+    parser.add_argument("--shares", help="load points as shares of the full load, each in a folder point_<k>")
+    parser.add_argument("--post", help="the post script that reads the point folders")
+    arguments = parser.parse_args()
+
+    def figures():
+        corner = Corner()
+        try:
+            if arguments.shares:
+                shares = [float(share) for share in arguments.shares.split(",")]
+                return points(corner, arguments.deck, shares, arguments.post)
+            return single(corner, arguments.deck)
+        except SimulationError as error:
+            raise MeasureError(str(error)) from None
+
+    report.main(figures)
+
+
+if __name__ == "__main__":
+    main()
