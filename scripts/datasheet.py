@@ -390,7 +390,7 @@ def plot_startup(base):
 
 def plot_wake(base):
     wave = read(run_named(base, "wake", corner="ss_hot") / "wake.txt")
-    t, vout, range_pin, gate_sw, g = window(wave.real("time"), 460e-6, 500e-6, wave.real("v(vout)"),
+    t, vout, range_pin, gate_sw, g = window(wave.real("time"), 940e-6, 980e-6, wave.real("v(vout)"),
                                            wave.real("range"), wave.real("gate_sw"), wave.real("g"))
     fig, axes = canvas(2, 1, 4.0)
     axes[0, 0].plot(t, vout, linewidth=0.8)
