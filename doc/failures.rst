@@ -541,3 +541,16 @@ held for 60 us, which the retention range survives at every corner. That a
 steady climb from the minimum load leaves the retention range is the
 weakness listed as retention_slew, and the latch's threshold inside the
 window is listed as good_threshold.
+
+Wake bench climbs that left retention
+-------------------------------------
+The wake bench climbed to 500 uA in retention in 50 us, and at tt and
+ss_cold VOUT sank far enough for the low-VOUT latch to force the active
+range before RANGE fell, so those runs gave no wake figure. A staircase of
+seven levels, each reached in 10 us and held for 30 us, starting 80 us
+after retention was entered, mended ss_cold but lost tt and ff_room,
+because VOUT was still 47 mV low from the entry itself when the first
+level came. Retention is now asked from the start and taken at READY, the
+second entry comes 260 us before its climb, and both climbs use the
+load-regulation bench's staircase (20 us to each level, 60 us held). Both
+wakes then start from retention at every corner.
