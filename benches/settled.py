@@ -106,17 +106,24 @@ def printed_figures(log):
     return figures
 
 
-def single(corner, name):
+def single(corner, name, post):
     log = settle_and_run(corner, name, parameter_lines((BENCHES / name).read_text()), ".", ["operating.txt"])
     state, asked, vin = operating.settled_run(corner.folder / "settle.txt")
     runs = operating.carried(corner.folder / "operating.txt")
     vout, drift = operating.operating_point(1, state, runs, asked, vin)
     figures = {"vout_op_v": vout, "op_drift_mv": drift * 1e3}
-    printed = printed_figures(log)
-    if not printed:
+    measured = post_figures(post) if post else printed_figures(log)
+    if not measured:
         raise MeasureError(f"benches/{name} printed no figure")
-    figures.update(printed)
+    figures.update(measured)
     return figures
+
+
+def post_figures(post):
+    spec = importlib.util.spec_from_file_location("bench_post", ROOT / post)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.figures()
 
 
 def points(corner, name, shares, post):
@@ -124,17 +131,16 @@ def points(corner, name, shares, post):
     for k, share in enumerate(shares, start=1):
         parameters["share"] = f".param share={share:g}"
         settle_and_run(corner, name, parameters, f"point_{k}", [])
-    spec = importlib.util.spec_from_file_location("bench_post", ROOT / post)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.figures()
+    if not post:
+        raise SimulationError("load points need a --post script to read them")
+    return post_figures(post)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck", help="the bench's deck in benches/")
     parser.add_argument("--shares", help="load points as shares of the full load, each in a folder point_<k>")
-    parser.add_argument("--post", help="the post script that reads the point folders")
+    parser.add_argument("--post", help="the post script that reads the run's files")
     arguments = parser.parse_args()
 
     def figures():
@@ -143,7 +149,7 @@ def main():
             if arguments.shares:
                 shares = [float(share) for share in arguments.shares.split(",")]
                 return points(corner, arguments.deck, shares, arguments.post)
-            return single(corner, arguments.deck)
+            return single(corner, arguments.deck, arguments.post)
         except SimulationError as error:
             raise MeasureError(str(error)) from None
 

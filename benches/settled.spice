@@ -9,9 +9,10 @@ RASKED asked 0 1meg
 
 * The minimum load is a resistor, since a current sink would pull the disabled output below
 * ground. The rest of the bench's load is v(share) x v(ramp) of the range's full load.
-RLOADMIN vout 0 {0.9/iload_min}
+VSENSE vout load 0
+RLOADMIN load 0 {0.9/iload_min}
 VSHARE share 0 dc {share}
-BLOAD vout 0 I=({full}-{iload_min})*v(share)*v(ramp)
+BLOAD load 0 I=({full}-{iload_min})*v(share)*v(ramp)
 
 * Each .ac linearises where its own operating point lies, and these sources carry that point
 * into the .ac results. v(acunit) is 0 at DC, so the copies draw nothing and feed nothing back.

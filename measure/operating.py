@@ -61,6 +61,22 @@ def operating_point(point, settled, runs, retention, vin):
     return settled["vout"], settled["drift"]
 
 
+def regulating(t, vout, start):
+    """Refuse a run whose VOUT over [start, end] drifts or lies outside the window; returns its mean."""
+    tail = t >= start
+    if np.count_nonzero(tail) < 3:
+        raise MeasureError(f"fewer than 3 samples after {start * 1e6:.6g} us")
+    level = float(vout[tail].mean())
+    drift = float(np.ptp(vout[tail]))
+    if drift > DRIFT_LIMIT:
+        raise MeasureError(f"VOUT moves by {drift * 1e3:.3g} mV after {start * 1e6:.6g} us "
+                           f"(at most {DRIFT_LIMIT * 1e3:g} mV), so the figure is not of a settled regulator")
+    if abs(level - VOUT_TARGET) > VOUT_BAND:
+        raise MeasureError(f"VOUT sits at {level:.6g} V, outside {VOUT_TARGET:g} V +- {VOUT_BAND * 1e3:g} mV, "
+                           "so the figure is not of a regulating state")
+    return level
+
+
 def settled_run(path):
     """The end state of a settling run's file, the range it asked for and VIN."""
     wave = read(path)

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.operating import operating_point, settled_state
+from measure.operating import operating_point, regulating, settled_state
 
 VIN = 1.2
 
@@ -78,3 +78,24 @@ def test_no_runs_or_garbled_range_or_supply_fails():
         operating_point(1, settled(), ac_runs(), 0.5, VIN)
     with pytest.raises(MeasureError, match="VIN"):
         operating_point(1, settled(), ac_runs(), 0, 0.0)
+
+
+def test_regulating_gives_the_mean_after_start():
+    t = np.linspace(0, 300e-6, 301)
+    vout = np.where(t < 150e-6, 0.6, 0.902)
+    assert regulating(t, vout, 150e-6) == pytest.approx(0.902)
+
+
+@pytest.mark.parametrize("vout, message", [
+    (0.95, "outside"), (0.86, "outside"),
+])
+def test_regulating_refuses_a_level_outside_the_window(vout, message):
+    t = np.linspace(0, 300e-6, 301)
+    with pytest.raises(MeasureError, match=message):
+        regulating(t, np.full_like(t, vout), 150e-6)
+
+
+def test_regulating_refuses_a_drift():
+    t = np.linspace(0, 300e-6, 301)
+    with pytest.raises(MeasureError, match="moves by 4 mV"):
+        regulating(t, 0.9 + 0.004 * t / t[-1], 0.0)

@@ -3,12 +3,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure import read, report, transient
+from measure import operating, read, report, transient
 
 
 def figures():
     wave = read(report.run_folder() / "idle.txt")
-    return transient.idle_currents(wave.real("time"), wave.real("ivin"), wave.real("ibias"), wave.real("iout"))
+    t = wave.real("time")
+    figures = transient.idle_currents(t, wave.real("ivin"), wave.real("ibias"), wave.real("iout"))
+    figures["vout_idle_v"] = operating.regulating(t, wave.real("v(vout)"), 0.5 * (t[0] + t[-1]))
+    return figures
 
 
 if __name__ == "__main__":
