@@ -61,11 +61,12 @@ def operating_point(point, settled, runs, retention, vin):
     return settled["vout"], settled["drift"]
 
 
-def regulating(t, vout, start):
+def regulating(t, vout, start, end=None):
     """Refuse a run whose VOUT over [start, end] drifts or lies outside the window; returns its mean."""
-    tail = t >= start
+    end = t[-1] if end is None else end
+    tail = (t >= start) & (t <= end)
     if np.count_nonzero(tail) < 3:
-        raise MeasureError(f"fewer than 3 samples after {start * 1e6:.6g} us")
+        raise MeasureError(f"fewer than 3 samples from {start * 1e6:.6g} to {end * 1e6:.6g} us")
     level = float(vout[tail].mean())
     drift = float(np.ptp(vout[tail]))
     if drift > DRIFT_LIMIT:

@@ -18,6 +18,10 @@ FINAL_WINDOW = 10e-6
 DRIFT_WINDOW = 100e-6
 DRIFT_LIMIT = 3e-3
 
+# A load point settles once VOUT stays within 1 mV of its settled value. That is a third of
+# the drift limit and finer than the 2 to 10 mV by which the whole load range moves VOUT.
+SETTLE_BAND = 1e-3
+
 # A load sample within 0.01% of the step from a level counts as sitting on it. We keep this
 # tight because ngspice's first step after a breakpoint can already be 1% into the edge.
 AT_LEVEL = 1e-4
@@ -247,23 +251,81 @@ def point_tails(t, phase):
         yield times[0], slice(first, stop), times >= end - 0.1 * (end - times[0])
 
 
-def steady_points(t, vout, ve, tail, phase):
-    """Load regulation from a stepped load: each phase's last tenth is one steady point."""
+def load_edge_end(t, iload, first, stop):
+    """End of the load edge that opens the point on samples first to stop."""
+    start = t[first]
+    before = iload[first - 1]
+    after = iload[stop - 1]
+    step = after - before
+    if not abs(step) > 0:
+        raise MeasureError(f"the load does not change at the point from {start * 1e6:.6g} us")
+    near = AT_LEVEL * abs(step)
+    rising = step > 0
+    index, end = first_reach(t, iload, after - near if rising else after + near, rising, start=first)
+    if index is None or index >= stop:
+        raise MeasureError(f"the load does not reach its level in the point from {start * 1e6:.6g} us")
+    if np.any(np.abs(iload[index:stop] - after) > near):
+        raise MeasureError(f"the load does not stay at its level in the point from {start * 1e6:.6g} us")
+    return end
+
+
+def settled_points(t, vout, ve, tail, phase, iload, drift_window=DRIFT_WINDOW):
+    """Load regulation from a stepped load, each point judged on its settled VOUT.
+
+    A point's settled value is VOUT's mean over its last FINAL_WINDOW, once VOUT has moved
+    by no more than DRIFT_LIMIT over its last drift_window. Its settling runs from the end
+    of its load edge until VOUT stays within SETTLE_BAND of that value. The first point,
+    reached from enable, has no load edge and so no settling figure.
+    """
+    spans = phase_spans(t, phase)
+    if len(spans) < 2:
+        raise MeasureError(f"{len(spans)} load point found, at least 2 are needed")
+
     levels = []
     headroom = []
-    for start, window, last in point_tails(t, phase):
-        if np.count_nonzero(last) < 3:
-            raise MeasureError(f"the point at {start * 1e6:.6g} us has fewer than 3 samples in its last tenth")
-        levels.append(vout[window][last].mean())
-        headroom.append((ve[window][last] - tail[window][last]).mean())
-    if len(levels) < 2:
-        raise MeasureError(f"{len(levels)} load point found, at least 2 are needed")
+    drifts = []
+    figures = {}
+    for k, (first, stop) in enumerate(spans):
+        start, end = t[first], t[stop - 1]
+        if end - start < drift_window:
+            raise MeasureError(
+                f"the point from {start * 1e6:.6g} us holds {(end - start) * 1e6:.6g} us, shorter "
+                f"than the {drift_window * 1e6:.6g} us drift window")
+
+        if k == 0:
+            if np.any(np.abs(iload[first:stop] - iload[0]) > AT_LEVEL * np.ptp(iload)):
+                raise MeasureError("the load moves during the first point")
+        else:
+            edge_end = load_edge_end(t, iload, first, stop)
+            if edge_end > end - drift_window:
+                raise MeasureError(
+                    f"the load edge of the point from {start * 1e6:.6g} us ends "
+                    f"{(end - edge_end) * 1e6:.6g} us before the point does, inside its drift window")
+
+        _, last = segment(t, vout, end - drift_window, end)
+        drift = last.max() - last.min()
+        if drift > DRIFT_LIMIT:
+            raise MeasureError(
+                f"VOUT still moves by {drift * 1e3:.3g} mV over the last {drift_window * 1e6:.6g} us of "
+                f"the point from {start * 1e6:.6g} us (at most {DRIFT_LIMIT * 1e3:.3g} mV), so it has "
+                "not settled (hold too short?)")
+        drifts.append(drift)
+
+        level = average(t, vout, end - FINAL_WINDOW, end)
+        levels.append(level)
+        headroom.append(average(t, ve - tail, end - FINAL_WINDOW, end))
+        if k > 0:
+            figures[f"settle_{k}_us"] = settle_time(t, vout, edge_end, level, SETTLE_BAND, end=end) * 1e6
+
     levels = np.array(levels)
     return {
         "vout_error_mv": np.abs(levels - VOUT_TARGET).max() * 1e3,
         "vout_min_v": levels.min(),
         "vout_max_v": levels.max(),
         "ea_headroom_mv": min(headroom) * 1e3,
+        **figures,
+        "settle_max_us": max(figures.values()),
+        "drift_max_mv": max(drifts) * 1e3,
     }
 
 
@@ -271,7 +333,8 @@ def range_held(t, phase, asked, retain):
     """Refuse a run that asked for retention but left it before a steady point was read.
 
     asked is the requested range (1 for retention) and retain the range block's own
-    retention signal. Each point is read over its last tenth, as in steady_points.
+    retention signal. Leaving retention is held until RANGE falls, so a point whose last
+    tenth is in the active range was read there.
     """
     if np.all(asked < 0.5):
         return

@@ -110,12 +110,24 @@ def test_startup_end_to_end(tmp_path):
     assert figures == pytest.approx({"settle_us": 30.9, "overshoot_mv": 50, "final_v": 0.9}, abs=0.001)
 
 
+def idle_columns(vout):
+    return {"ivin": pwl((0, 5e-6), (49, 5e-6), (50, 100e-9), (100, 300e-9)),
+            "ibias": np.full_like(TIME, 50e-9), "iout": np.full_like(TIME, 100e-9), "v(vout)": vout}
+
+
 def test_idle_end_to_end(tmp_path):
-    columns = {"ivin": pwl((0, 5e-6), (49, 5e-6), (50, 100e-9), (100, 300e-9)),
-               "ibias": np.full_like(TIME, 50e-9), "iout": np.full_like(TIME, 100e-9)}
-    write(tmp_path / "idle.txt", "time", TIME, columns)
+    write(tmp_path / "idle.txt", "time", TIME, idle_columns(pwl((0, 0.7), (40, 0.9), (100, 0.902))))
     figures = figures_of(run_post("idle.py", tmp_path))
-    assert figures == pytest.approx({"iq_na": 150, "ivin_na": 200, "ibias_na": 50}, abs=0.001)
+    assert figures == pytest.approx({"iq_na": 150, "ivin_na": 200, "ibias_na": 50, "vout_idle_v": 0.901}, abs=0.001)
+
+
+@pytest.mark.parametrize("vout, message", [
+    (pwl((0, 0.5), (100, 0.5)), "outside 0.9 V"),
+    (pwl((0, 0.9), (50, 0.9), (100, 0.91)), "moves by 10 mV"),
+])
+def test_idle_refuses_a_state_that_does_not_regulate(tmp_path, vout, message):
+    write(tmp_path / "idle.txt", "time", TIME, idle_columns(vout))
+    assert_fails(run_post("idle.py", tmp_path), message)
 
 
 def write_regulator(folder):
@@ -189,17 +201,33 @@ def loop_case(second_pole, third_pole=None):
     return tian_vectors(gain, zo, zi), margins(FREQUENCY, -gain * zi / (zo + zi))
 
 
-def write_loop(folder, probe, k, vectors):
-    write(folder / f"loop_{probe}_{k}.txt", "frequency", FREQUENCY, vectors)
+SETTLE_TIME = np.linspace(0, 1e-3, 1001)
+
+
+def write_point(folder, k, g_vectors, ctrl_vectors, vout=0.9, drift=0.0, retain=0.0, asked=0.0, ac_vout=None):
+    """One load point's folder: its settling run, both probes' loop files and their operating points."""
+    point = folder / f"point_{k}"
+    point.mkdir()
+    write(point / "loop_g.txt", "frequency", FREQUENCY, g_vectors)
+    write(point / "loop_ctrl.txt", "frequency", FREQUENCY, ctrl_vectors)
+    tail = np.clip((SETTLE_TIME - 0.9e-3) / 0.1e-3, 0, 1)
+    write(point / "settle.txt", "time", SETTLE_TIME, {
+        "v(vin)": np.full(SETTLE_TIME.size, 1.2), "v(asked)": np.full(SETTLE_TIME.size, asked),
+        "v(vout)": vout - drift + drift * tail, "v(xdut.xcore.ready)": np.full(SETTLE_TIME.size, 1.2),
+        "v(xdut.xcore.xrange.retain)": np.full(SETTLE_TIME.size, retain)})
+    state = {"vout": vout if ac_vout is None else ac_vout, "ready": 1.2, "retain": retain}
+    for probe in ("g", "ctrl"):
+        columns = {f"{name}{run}": np.full(FREQUENCY.size, value, complex)
+                   for run in ("1", "2") for name, value in state.items()}
+        write(point / f"op_{probe}.txt", "frequency", FREQUENCY, columns)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_loop_takes_the_worst_file(tmp_path, order):
+def test_loop_takes_the_worst_point(tmp_path, order):
     g_cases = [loop_case(3e6), loop_case(1e6)]
     ctrl_cases = [loop_case(5e6, 5e7), loop_case(2e6)]
     for k, index in enumerate(order, start=1):
-        write_loop(tmp_path, "g", k, g_cases[index][0])
-        write_loop(tmp_path, "ctrl", k, ctrl_cases[1 - index][0])
+        write_point(tmp_path, k, g_cases[index][0], ctrl_cases[1 - index][0])
 
     figures = figures_of(run_post("loop.py", tmp_path))
     g_margins = [case[1][0] for case in g_cases]
@@ -222,62 +250,140 @@ def test_loop_takes_the_worst_file(tmp_path, order):
 
 def test_loop_without_phase_crossing_prints_no_gain_margin(tmp_path):
     vectors, _ = loop_case(3e6)
-    write_loop(tmp_path, "g", 1, vectors)
-    write_loop(tmp_path, "ctrl", 1, vectors)
+    write_point(tmp_path, 1, vectors, vectors)
     figures = figures_of(run_post("loop.py", tmp_path))
     assert figures["phase180_found"] == 0
     assert "gm_db" not in figures
 
 
-@pytest.mark.parametrize("files, message", [
-    ([("g", 1)], "no loop_ctrl"),
-    ([("g", 1), ("g", 2), ("ctrl", 1)], r"loop_g has files \[1, 2\] but loop_ctrl has \[1\]"),
-    ([("g", 1), ("g", 3), ("ctrl", 1), ("ctrl", 3)], "expected 1 to N"),
-    ([("g", 1), ("ctrl", 1), ("gate", 1)], "not a loop file of a known probe"),
-])
-def test_loop_file_sets(tmp_path, files, message):
+def test_loop_prints_each_operating_point(tmp_path):
     vectors, _ = loop_case(3e6)
-    for probe, k in files:
-        write_loop(tmp_path, probe, k, vectors)
+    write_point(tmp_path, 1, vectors, vectors, vout=0.91, drift=0.002)
+    write_point(tmp_path, 2, vectors, vectors, vout=0.895, drift=0.001, retain=1.2, asked=1.0)
+    figures = figures_of(run_post("loop.py", tmp_path))
+    assert figures["vout_op_1_v"] == pytest.approx(0.91)
+    assert figures["vout_op_2_v"] == pytest.approx(0.895)
+    assert figures["op_drift_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("point, message", [
+    ({"vout": 0.5}, "VOUT is 0.5 V"),
+    ({"retain": 1.2}, "active range was asked but the settling run's end is in the retention"),
+    ({"asked": 1.0}, "retention range was asked but the settling run's end is in the active"),
+    ({"drift": 0.005}, "has not settled"),
+    ({"ac_vout": 0.85}, r"VOUT is 0\.85 V at \.ac run 1"),
+    ({"asked": 0.5}, "the asked range is 0.5"),
+])
+def test_loop_refuses_a_false_operating_point(tmp_path, point, message):
+    vectors, _ = loop_case(3e6)
+    write_point(tmp_path, 1, vectors, vectors, **point)
     assert_fails(run_post("loop.py", tmp_path), message)
+
+
+@pytest.mark.parametrize("points, missing, message", [
+    ([], None, "no point_<k> folders"),
+    ([1, 3], None, r"numbered \[1, 3\], expected 1 to N"),
+    ([1], "loop_ctrl.txt", r"point_1/loop_ctrl\.txt: file missing"),
+    ([1], "op_g.txt", r"point_1/op_g\.txt: file missing"),
+    ([1], "settle.txt", r"point_1/settle\.txt: file missing"),
+])
+def test_loop_point_sets(tmp_path, points, missing, message):
+    vectors, _ = loop_case(3e6)
+    for k in points:
+        write_point(tmp_path, k, vectors, vectors)
+    if missing:
+        (tmp_path / "point_1" / missing).unlink()
+    assert_fails(run_post("loop.py", tmp_path), message)
+
+
+def test_loop_stray_folder_fails(tmp_path):
+    vectors, _ = loop_case(3e6)
+    write_point(tmp_path, 1, vectors, vectors)
+    (tmp_path / "point_x").mkdir()
+    assert_fails(run_post("loop.py", tmp_path), "not a load point's folder")
 
 
 def test_loop_real_column_fails(tmp_path):
     vectors, _ = loop_case(3e6)
-    write_loop(tmp_path, "g", 1, vectors)
-    write_loop(tmp_path, "ctrl", 1, dict(vectors, ip2=vectors["ip2"].real))
-    assert_fails(run_post("loop.py", tmp_path), r"loop_ctrl_1\.txt: column 'ip2' is real")
+    write_point(tmp_path, 1, vectors, dict(vectors, ip2=vectors["ip2"].real))
+    assert_fails(run_post("loop.py", tmp_path), r"loop_ctrl\.txt: column 'ip2' is real")
 
 
-def write_load_reg(folder, drop=None, left=False):
-    index = np.minimum((TIME / (25 * us)).astype(int), 3)
-    columns = {"v(vout)": np.array([0.9, 0.895, 0.89, 0.885])[index], "ve": np.full_like(TIME, 0.9),
-               "tail": np.full_like(TIME, 0.72), "phase": index.astype(float),
-               "asked": np.ones_like(TIME), "retain": np.where(index > 1, 0.0, 1.1) if left else np.full_like(TIME, 1.1)}
+LOAD_TIME = np.linspace(0, 1240 * us, 12401)
+
+
+def load_reg_columns(drift=0.0):
+    """Four points of 310 us, each a 10 us load ramp of 1 uA and a hold.
+
+    VOUT comes back from 30 mV low in 60 us, from 20 mV high in 40 us and from 40 mV low in
+    100 us, so against 1 mV it settles 58, 38 and 97.5 us after each ramp. drift moves the
+    last point by that much over each of its last two 100 us.
+    """
+    def at(*corners):
+        times, values = zip(*corners)
+        return np.interp(LOAD_TIME, np.array(times) * us, values)
+    vout = at((0, 0.9), (310, 0.9), (320, 0.865), (380, 0.895), (620, 0.895), (630, 0.91), (670, 0.89),
+              (930, 0.89), (940, 0.845), (1040, 0.885), (1240, 0.885 + 2 * drift))
+    iload = at((0, 0), (310, 0), (320, 1e-6), (620, 1e-6), (630, 2e-6), (930, 2e-6), (940, 3e-6), (1240, 3e-6))
+    index = np.minimum((LOAD_TIME / (310 * us)).astype(int), 3)
+    return {"v(vout)": vout, "ve": np.full_like(LOAD_TIME, 0.9), "tail": np.full_like(LOAD_TIME, 0.72),
+            "phase": index.astype(float), "asked": np.ones_like(LOAD_TIME), "retain": np.full_like(LOAD_TIME, 1.1),
+            "iload": iload}
+
+
+def write_load_reg(folder, drop=None, **changes):
+    columns = dict(load_reg_columns(), **changes)
     columns.pop(drop, None)
-    write(folder / "load_reg.txt", "time", TIME, columns)
+    write(folder / "load_reg.txt", "time", LOAD_TIME, columns)
 
 
 def test_load_reg_end_to_end(tmp_path):
     write_load_reg(tmp_path)
     figures = figures_of(run_post("load_reg.py", tmp_path))
+    assert list(figures) == ["vout_error_mv", "vout_min_v", "vout_max_v", "ea_headroom_mv",
+                             "settle_1_us", "settle_2_us", "settle_3_us", "settle_max_us", "drift_max_mv"]
     assert figures["vout_error_mv"] == pytest.approx(15, abs=1e-3)
+    assert figures["vout_min_v"] == pytest.approx(0.885, abs=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(0.9, abs=1e-6)
     assert figures["ea_headroom_mv"] == pytest.approx(180, abs=1e-3)
+    assert figures["settle_1_us"] == pytest.approx(58, abs=0.01)
+    assert figures["settle_2_us"] == pytest.approx(38, abs=0.01)
+    assert figures["settle_3_us"] == pytest.approx(97.5, abs=0.01)
+    assert figures["settle_max_us"] == pytest.approx(97.5, abs=0.01)
+    assert figures["drift_max_mv"] == pytest.approx(0, abs=1e-6)
 
 
-def test_load_reg_missing_column(tmp_path):
-    write_load_reg(tmp_path, drop="tail")
-    assert_fails(run_post("load_reg.py", tmp_path), "tail")
+def test_load_reg_drift_within_the_limit_passes(tmp_path):
+    write_load_reg(tmp_path, **{"v(vout)": load_reg_columns(drift=0.0025)["v(vout)"]})
+    assert figures_of(run_post("load_reg.py", tmp_path))["drift_max_mv"] == pytest.approx(2.5, abs=1e-3)
 
 
-def test_load_reg_missing_range_signal(tmp_path):
-    write_load_reg(tmp_path, drop="retain")
-    assert_fails(run_post("load_reg.py", tmp_path), "retain")
+def test_load_reg_drifting_point_fails(tmp_path):
+    write_load_reg(tmp_path, **{"v(vout)": load_reg_columns(drift=0.004)["v(vout)"]})
+    assert_fails(run_post("load_reg.py", tmp_path), "moves by 4 mV over the last 100 us of the point from 930 us")
+
+
+def test_load_reg_missing_file(tmp_path):
+    assert_fails(run_post("load_reg.py", tmp_path), r"load_reg\.txt: file missing")
+
+
+@pytest.mark.parametrize("column", ["tail", "iload", "retain"])
+def test_load_reg_missing_column(tmp_path, column):
+    write_load_reg(tmp_path, drop=column)
+    assert_fails(run_post("load_reg.py", tmp_path), f"no column '{re.escape(column)}'")
+
+
+def test_load_reg_garbled_line(tmp_path):
+    write_load_reg(tmp_path)
+    lines = (tmp_path / "load_reg.txt").read_text().splitlines()
+    lines[5000] = lines[5000][:20] + "#" + lines[5000][21:]
+    (tmp_path / "load_reg.txt").write_text("\n".join(lines) + "\n")
+    assert_fails(run_post("load_reg.py", tmp_path), r"load_reg\.txt:5001: not a number")
 
 
 def test_load_reg_that_left_retention_fails(tmp_path):
-    write_load_reg(tmp_path, left=True)
-    assert_fails(run_post("load_reg.py", tmp_path), "active range at the point from 50 us")
+    write_load_reg(tmp_path, retain=np.where(LOAD_TIME > 700 * us, 0.0, 1.1))
+    assert_fails(run_post("load_reg.py", tmp_path), "active range at the point from 620 us")
 
 
 WAKE_TIME = np.linspace(0, 100 * us, 40001)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
 from measure.transient import (average, idle_currents, phase_errors, range_held, settle_time, startup_response,
-                               steady_points, step_response)
+                               settled_points, step_response)
 
 us = 1e-6
 TIME = np.linspace(0, 100 * us, 10001)
@@ -247,62 +247,181 @@ def test_regulator_short_phase_fails():
         phase_errors(TIME, np.full_like(TIME, 0.9), phase, ["wake", "b"])
 
 
-def load_points(levels, rooms):
-    """Stepped load: each point holds VOUT and VE - tail flat for 20 us."""
-    t = np.linspace(0, 20 * us * len(levels), 200 * len(levels) + 1)
-    index = np.minimum((t / (20 * us)).astype(int), len(levels) - 1)
-    vout = np.array(levels)[index]
+RAMP = 10
+HOLD = 300
+
+
+def load_points(levels, offsets=None, recoveries=None, rooms=None, drift=None):
+    """Stepped load from 0 in 1 uA steps, each point a 10 us ramp and a 300 us hold.
+
+    At the end of point k's ramp VOUT sits offsets[k] from its level and comes back to
+    it in a straight line over recoveries[k] us. drift = (k, volts) moves point k by that
+    much over each of its last two 100 us.
+    """
+    count = len(levels)
+    period = RAMP + HOLD
+    offsets = offsets or [0.0] * count
+    recoveries = recoveries or [20.0] * count
+    rooms = rooms or [0.2] * count
+    t = np.linspace(0, period * count * us, period * count * 10 + 1)
+
+    load = [(0, 0.0), (period, 0.0)]
+    vout = [(0, levels[0]), (period, levels[0])]
+    for k in range(1, count):
+        start = k * period
+        edge_end = start + RAMP
+        load += [(edge_end, k * 1e-6), (start + period, k * 1e-6)]
+        vout += [(edge_end, levels[k] + offsets[k]), (edge_end + recoveries[k], levels[k]),
+                 (start + period, levels[k])]
+    if drift:
+        k, volts = drift
+        end = (k + 1) * period
+        vout = [corner for corner in vout if corner[0] < end - 200 or corner[0] > end]
+        vout += [(end - 200, levels[k]), (end, levels[k] + 2 * volts)]
+        vout.sort(key=lambda corner: corner[0])
+
+    index = np.minimum((t / (period * us)).astype(int), count - 1)
     tail = np.full_like(t, 0.7)
-    ve = tail + np.array(rooms)[index]
-    return t, vout, ve, tail, index.astype(float)
+    return t, pwl(*vout, t=t), tail + np.array(rooms)[index], tail, index.astype(float), pwl(*load, t=t)
 
 
-@pytest.mark.parametrize("levels", [[0.91, 0.9, 0.88], [0.88, 0.9, 0.91]])
+def test_load_regulation_settled_staircase():
+    # From below in 60 us, from above in 40 us, from below in 100 us, all against a 1 mV band
+    t, vout, ve, tail, phase, iload = load_points(
+        [0.905, 0.9, 0.893, 0.91], offsets=[0, -0.03, 0.02, -0.04], recoveries=[0, 60, 40, 100],
+        rooms=[0.2, 0.15, 0.3, 0.25])
+    figures = settled_points(t, vout, ve, tail, phase, iload)
+    assert list(figures) == ["vout_error_mv", "vout_min_v", "vout_max_v", "ea_headroom_mv",
+                             "settle_1_us", "settle_2_us", "settle_3_us", "settle_max_us", "drift_max_mv"]
+    assert figures["vout_error_mv"] == pytest.approx(10, abs=1e-6)
+    assert figures["vout_min_v"] == pytest.approx(0.893)
+    assert figures["vout_max_v"] == pytest.approx(0.91)
+    assert figures["ea_headroom_mv"] == pytest.approx(150, abs=1e-6)
+    assert figures["settle_1_us"] == pytest.approx(60 * (1 - 1 / 30), abs=0.01)
+    assert figures["settle_2_us"] == pytest.approx(40 * (1 - 1 / 20), abs=0.01)
+    assert figures["settle_3_us"] == pytest.approx(100 * (1 - 1 / 40), abs=0.01)
+    assert figures["settle_max_us"] == figures["settle_3_us"]
+    assert figures["drift_max_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_load_regulation_point_inside_the_band_settles_at_once():
+    t, vout, ve, tail, phase, iload = load_points([0.9, 0.9], offsets=[0, 0.0008])
+    assert settled_points(t, vout, ve, tail, phase, iload)["settle_1_us"] == 0
+
+
+@pytest.mark.parametrize("levels", [[0.91, 0.9, 0.895, 0.88], [0.88, 0.895, 0.9, 0.91]])
 def test_load_regulation_takes_the_worst_point_in_either_order(levels):
-    t, vout, ve, tail, phase = load_points(levels, [0.2, 0.15, 0.3])
-    figures = steady_points(t, vout, ve, tail, phase)
+    t, vout, ve, tail, phase, iload = load_points(levels, rooms=[0.2, 0.15, 0.3, 0.25])
+    figures = settled_points(t, vout, ve, tail, phase, iload)
     assert figures["vout_error_mv"] == pytest.approx(20, abs=1e-6)
     assert figures["vout_min_v"] == pytest.approx(0.88)
     assert figures["vout_max_v"] == pytest.approx(0.91)
     assert figures["ea_headroom_mv"] == pytest.approx(150, abs=1e-6)
 
 
+@pytest.mark.parametrize("recoveries, worst", [([0, 80, 30, 20], 80), ([0, 20, 30, 80], 80)])
+def test_load_regulation_takes_the_longest_settling_in_either_order(recoveries, worst):
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 4, offsets=[0, -0.02, -0.02, -0.02],
+                                                  recoveries=recoveries)
+    assert settled_points(t, vout, ve, tail, phase, iload)["settle_max_us"] == pytest.approx(worst * 0.95, abs=0.01)
+
+
 def test_load_regulation_error_above_the_target_counts_too():
-    t, vout, ve, tail, phase = load_points([0.9, 0.94], [0.2, 0.2])
-    assert steady_points(t, vout, ve, tail, phase)["vout_error_mv"] == pytest.approx(40, abs=1e-6)
+    t, vout, ve, tail, phase, iload = load_points([0.9, 0.94])
+    assert settled_points(t, vout, ve, tail, phase, iload)["vout_error_mv"] == pytest.approx(40, abs=1e-6)
 
 
-def test_load_regulation_reads_only_the_end_of_each_point():
-    t, vout, ve, tail, phase = load_points([0.9, 0.9], [0.2, 0.2])
-    vout = vout - 0.2 * ((t > 20 * us) & (t < 30 * us))
-    assert steady_points(t, vout, ve, tail, phase)["vout_error_mv"] == pytest.approx(0, abs=1e-6)
+def test_load_regulation_reads_only_the_settled_end_of_each_point():
+    t, vout, ve, tail, phase, iload = load_points([0.9, 0.9], offsets=[0, -0.2], recoveries=[0, 150])
+    assert settled_points(t, vout, ve, tail, phase, iload)["vout_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("point", [1, 3])
+def test_load_regulation_drift_within_the_limit_passes(point):
+    # 2.5 mV over the last 100 us, 5 mV over the last 200 us
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 4, drift=(point, 0.0025))
+    assert settled_points(t, vout, ve, tail, phase, iload)["drift_max_mv"] == pytest.approx(2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("point", [1, 3])
+def test_load_regulation_drifting_point_fails(point):
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 4, drift=(point, 0.004))
+    with pytest.raises(MeasureError, match=f"moves by 4 mV over the last 100 us of the point from {point * 310} us"):
+        settled_points(t, vout, ve, tail, phase, iload)
+
+
+def test_load_regulation_drifting_first_point_fails():
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 3, drift=(0, 0.004))
+    with pytest.raises(MeasureError, match="moves by 4 mV over the last 100 us of the point from 0 us"):
+        settled_points(t, vout, ve, tail, phase, iload)
 
 
 def test_load_regulation_needs_two_points():
-    t, vout, ve, tail, phase = load_points([0.9], [0.2])
+    t, vout, ve, tail, phase, iload = load_points([0.9])
     with pytest.raises(MeasureError, match="at least 2"):
-        steady_points(t, vout, ve, tail, phase)
+        settled_points(t, vout, ve, tail, phase, iload)
+
+
+def test_load_regulation_point_shorter_than_the_drift_window_fails():
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 3)
+    phase = np.where(t > 340 * us, 2.0, phase)
+    with pytest.raises(MeasureError, match="the point from 310 us holds 30 us, shorter than the 100 us"):
+        settled_points(t, vout, ve, tail, phase, iload)
+
+
+def test_load_regulation_load_that_does_not_change_fails():
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 3)
+    iload = np.minimum(iload, 1e-6)
+    with pytest.raises(MeasureError, match="does not change at the point from 620 us"):
+        settled_points(t, vout, ve, tail, phase, iload)
+
+
+def test_load_regulation_load_edge_inside_the_drift_window_fails():
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 3)
+    iload = pwl((0, 0), (310, 0), (320, 1e-6), (620, 1e-6), (850, 2e-6), (930, 2e-6), t=t)
+    with pytest.raises(MeasureError, match=r"from 620 us ends 80\.0\d* us before the point does, inside its drift window"):
+        settled_points(t, vout, ve, tail, phase, iload)
+
+
+def test_load_regulation_load_leaving_its_level_fails():
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 3)
+    iload = np.where((t > 700 * us) & (t < 710 * us), 1.5e-6, iload)
+    with pytest.raises(MeasureError, match="load does not stay at its level in the point from 620 us"):
+        settled_points(t, vout, ve, tail, phase, iload)
+
+
+def test_load_regulation_garbled_phase_fails():
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 3)
+    phase = np.where(phase > 1.5, 3.0, phase)
+    with pytest.raises(MeasureError, match="jumps from 1 to 3"):
+        settled_points(t, vout, ve, tail, phase, iload)
+
+
+def test_load_regulation_load_moving_in_the_first_point_fails():
+    t, vout, ve, tail, phase, iload = load_points([0.9] * 3)
+    iload = np.where((t > 100 * us) & (t < 110 * us), 5e-7, iload)
+    with pytest.raises(MeasureError, match="load moves during the first point"):
+        settled_points(t, vout, ve, tail, phase, iload)
 
 
 def test_load_regulation_in_retention_held_passes():
-    t, vout, ve, tail, phase = load_points([0.9, 0.9, 0.9], [0.2, 0.2, 0.2])
+    t, vout, ve, tail, phase, iload = load_points([0.9, 0.9, 0.9])
     range_held(t, phase, np.ones_like(t), np.full_like(t, 1.1))
 
 
 def test_load_regulation_asked_active_ignores_the_range_signal():
-    t, vout, ve, tail, phase = load_points([0.9, 0.9], [0.2, 0.2])
+    t, vout, ve, tail, phase, iload = load_points([0.9, 0.9])
     range_held(t, phase, np.zeros_like(t), np.zeros_like(t))
 
 
 def test_load_regulation_left_retention_fails():
-    t, vout, ve, tail, phase = load_points([0.9, 0.9, 0.9], [0.2, 0.2, 0.2])
-    retain = np.where(t > 50 * us, 0.0, 1.1)
-    with pytest.raises(MeasureError, match="active range at the point from 40 us"):
+    t, vout, ve, tail, phase, iload = load_points([0.9, 0.9, 0.9])
+    retain = np.where(t > 900 * us, 0.0, 1.1)
+    with pytest.raises(MeasureError, match="active range at the point from 620 us"):
         range_held(t, phase, np.ones_like(t), retain)
 
 
 def test_load_regulation_retention_left_only_during_the_start_up_is_fine():
-    t, vout, ve, tail, phase = load_points([0.9, 0.9, 0.9], [0.2, 0.2, 0.2])
-    retain = np.where(t < 15 * us, 0.0, 1.1)
+    t, vout, ve, tail, phase, iload = load_points([0.9, 0.9, 0.9])
+    retain = np.where(t < 150 * us, 0.0, 1.1)
     range_held(t, phase, np.ones_like(t), retain)
-

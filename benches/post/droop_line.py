@@ -3,16 +3,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure import read, report
+from measure import operating, read, report
 
-# The first 40 us settle the start from the operating point
+# The first 40 us settle the start from the operating point, and VIN first steps at 50 us
 SETTLED = 40e-6
+FIRST_STEP = 50e-6
 
 
 def figures():
     wave = read(report.run_folder() / "droop_line.txt")
     t = wave.real("time")
     after = t >= SETTLED
+    operating.regulating(t, wave.real("v(vout)"), SETTLED, FIRST_STEP)
     vout = wave.real("v(vout)")[after]
     return {
         "droop_peak_v": wave.real("v(xdut.xcore.droop)")[after].max(),

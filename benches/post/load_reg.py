@@ -9,8 +9,9 @@ from measure import read, report, transient
 def figures():
     wave = read(report.run_folder() / "load_reg.txt")
     transient.range_held(wave.real("time"), wave.real("phase"), wave.real("asked"), wave.real("retain"))
-    return transient.steady_points(
-        wave.real("time"), wave.real("v(vout)"), wave.real("ve"), wave.real("tail"), wave.real("phase"))
+    return transient.settled_points(
+        wave.real("time"), wave.real("v(vout)"), wave.real("ve"), wave.real("tail"), wave.real("phase"),
+        wave.real("iload"))
 
 
 if __name__ == "__main__":
