@@ -554,3 +554,17 @@ level came. Retention is now asked from the start and taken at READY, the
 second entry comes 260 us before its climb, and both climbs use the
 load-regulation bench's staircase (20 us to each level, 60 us held). Both
 wakes then start from retention at every corner.
+
+VOUT window read while VOUT was still settling
+----------------------------------------------
+The load-regulation bench held each of its eight points for 60 us and took
+the mean of the last tenth as the point's level. Each 20 us load ramp dips
+VOUT by 40 to 110 mV, the EA winds up during the dip, and VOUT then
+overshoots by 10 to 20 mV and comes back with a time constant of about
+100 us. So every point was read on that tail, and at tt in retention the
+150 uA point read 37.4 mV against the 35 mV window. The bench now holds
+each point until VOUT moves by less than 1 mV over 100 us at the slowest
+corner, and the measurement refuses a point that still moves by more than
+3 mV over its last 100 us. Settled, the worst error is 10.7 mV (ff_hot,
+active), and the same tt retention run gives 4.5 mV. Each point's settling
+time is printed as well, up to 443 us (ss_cold, retention, first step).
