@@ -106,12 +106,15 @@ def printed_figures(log):
     return figures
 
 
-def single(corner, name, post):
+def single(corner, name, post, state_figures):
     log = settle_and_run(corner, name, parameter_lines((BENCHES / name).read_text()), ".", ["operating.txt"])
     state, asked, vin = operating.settled_run(corner.folder / "settle.txt")
     runs = operating.carried(corner.folder / "operating.txt")
-    vout, drift = operating.operating_point(1, state, runs, asked, vin)
-    figures = {"vout_op_v": vout, "op_drift_mv": drift * 1e3}
+    if state_figures:
+        figures = operating.state_figures(state, runs, asked, vin)
+    else:
+        vout, drift = operating.operating_point(1, state, runs, asked, vin)
+        figures = {"vout_op_v": vout, "op_drift_mv": drift * 1e3}
     measured = post_figures(post) if post else printed_figures(log)
     if not measured:
         raise MeasureError(f"benches/{name} printed no figure")
@@ -141,6 +144,8 @@ def main():
     parser.add_argument("deck", help="the bench's deck in benches/")
     parser.add_argument("--shares", help="load points as shares of the full load, each in a folder point_<k>")
     parser.add_argument("--post", help="the post script that reads the run's files")
+    parser.add_argument("--state-figures", action="store_true",
+                        help="print the operating point's state for rows to judge rather than refuse it")
     arguments = parser.parse_args()
 
     def figures():
@@ -149,7 +154,7 @@ def main():
             if arguments.shares:
                 shares = [float(share) for share in arguments.shares.split(",")]
                 return points(corner, arguments.deck, shares, arguments.post)
-            return single(corner, arguments.deck, arguments.post)
+            return single(corner, arguments.deck, arguments.post, arguments.state_figures)
         except SimulationError as error:
             raise MeasureError(str(error)) from None
 

@@ -61,6 +61,29 @@ def operating_point(point, settled, runs, retention, vin):
     return settled["vout"], settled["drift"]
 
 
+def state_figures(settled, runs, retention, vin):
+    """The operating point's state as figures for rows to judge, where a bench's own figure must
+    still be printed when the state is wrong (a fault that breaks regulation shows its current).
+
+    Only an .ac whose operating point lies away from the settling run's end is refused, since
+    then the figures would not be of the state that was checked.
+    """
+    if not vin > 0:
+        raise MeasureError(f"VIN is {vin:.6g} V")
+    if retention not in (0, 1):
+        raise MeasureError(f"the asked range is {retention!r}, not 0 or 1")
+    if not runs:
+        raise MeasureError("no .ac run to check")
+    for k, run in enumerate(runs, start=1):
+        if abs(run["vout"] - settled["vout"]) > SAME_POINT:
+            raise MeasureError(
+                f".ac run {k} has VOUT {(run['vout'] - settled['vout']) * 1e3:+.3g} mV away from the settling "
+                "run's end, so it did not linearise the settled state")
+    held = all((state["retain"] > 0.5 * vin) == bool(retention) and state["ready"] > 0.5 * vin
+               for state in [settled] + list(runs))
+    return {"op_vout_v": settled["vout"], "op_drift_mv": settled["drift"] * 1e3, "op_ready_in_range": int(held)}
+
+
 def regulating(t, vout, start, end=None):
     """Refuse a run whose VOUT over [start, end] drifts or lies outside the window; returns its mean."""
     end = t[-1] if end is None else end

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.operating import operating_point, regulating, settled_state
+from measure.operating import operating_point, regulating, settled_state, state_figures
 
 VIN = 1.2
 
@@ -99,3 +99,28 @@ def test_regulating_refuses_a_drift():
     t = np.linspace(0, 300e-6, 301)
     with pytest.raises(MeasureError, match="moves by 4 mV"):
         regulating(t, 0.9 + 0.004 * t / t[-1], 0.0)
+
+
+def test_state_figures_of_a_regulating_point():
+    figures = state_figures(settled(vout=0.904, drift=0.0004), ac_runs(vout=0.9035), 0, VIN)
+    assert figures == pytest.approx({"op_vout_v": 0.904, "op_drift_mv": 0.4, "op_ready_in_range": 1})
+
+
+@pytest.mark.parametrize("state, runs, retention", [
+    (settled(retain=VIN), ac_runs(retain=VIN), 0),
+    (settled(), ac_runs(), 1),
+    (settled(ready=0.1), ac_runs(ready=0.1), 0),
+    (settled(), ac_runs(count=3) + [{"vout": 0.9, "ready": VIN, "retain": VIN}], 0),
+])
+def test_state_figures_flag_a_point_out_of_range_or_not_ready(state, runs, retention):
+    assert state_figures(state, runs, retention, VIN)["op_ready_in_range"] == 0
+
+
+def test_state_figures_report_a_vout_outside_the_window():
+    figures = state_figures(settled(vout=1.04), ac_runs(vout=1.04), 0, VIN)
+    assert figures["op_vout_v"] == pytest.approx(1.04)
+
+
+def test_state_figures_refuse_an_ac_away_from_the_settled_state():
+    with pytest.raises(MeasureError, match="did not linearise the settled state"):
+        state_figures(settled(), ac_runs(vout=0.95), 0, VIN)

@@ -121,13 +121,11 @@ def test_idle_end_to_end(tmp_path):
     assert figures == pytest.approx({"iq_na": 150, "ivin_na": 200, "ibias_na": 50, "vout_idle_v": 0.901}, abs=0.001)
 
 
-@pytest.mark.parametrize("vout, message", [
-    (pwl((0, 0.5), (100, 0.5)), "outside 0.9 V"),
-    (pwl((0, 0.9), (50, 0.9), (100, 0.91)), "moves by 10 mV"),
-])
-def test_idle_refuses_a_state_that_does_not_regulate(tmp_path, vout, message):
-    write(tmp_path / "idle.txt", "time", TIME, idle_columns(vout))
-    assert_fails(run_post("idle.py", tmp_path), message)
+def test_idle_reports_a_vout_that_does_not_regulate(tmp_path):
+    write(tmp_path / "idle.txt", "time", TIME, idle_columns(pwl((0, 1.04), (100, 1.04))))
+    figures = figures_of(run_post("idle.py", tmp_path))
+    assert figures["vout_idle_v"] == pytest.approx(1.04)
+    assert figures["iq_na"] == pytest.approx(150, abs=0.001)
 
 
 def write_regulator(folder):
