@@ -568,3 +568,15 @@ corner, and the measurement refuses a point that still moves by more than
 3 mV over its last 100 us. Settled, the worst error is 10.7 mV (ff_hot,
 active), and the same tt retention run gives 4.5 mV. Each point's settling
 time is printed as well, up to 443 us (ss_cold, retention, first step).
+
+Planted fault hidden by the idle bench's own check
+--------------------------------------------------
+Once the idle bench took its operating point from a settling run, its first
+version refused any run whose VOUT left the window. The planted fault that
+drives the detector's pull from its second stage holds VOUT at 1.04 V and
+draws tens of microamps, so iq_idle gave no value instead of failing, and
+the fault check could not count it as caught. A bench's own figure must
+still be printed where a fault breaks the state it is measured in. The idle
+bench now prints the operating point's VOUT and whether READY is set in the
+range asked for, and the rows idle_vout and idle_state judge them beside
+iq_idle.
