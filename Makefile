@@ -4,13 +4,14 @@ VIN ?= 1.08
 JOBS ?= 8
 PYTHON ?= python3
 RUN ?= build/signoff/ldo
+CROSSINGS_OUT ?= build/crossings
 
 retention := $(if $(filter retention,$(RANGE)),1,0)
 
 # The venv that .ci/run makes, with numpy and pytest for the post scripts, comes first when present.
 export PATH := $(CURDIR)/build/ci/venv/bin:$(PATH)
 
-.PHONY: typ corners mc unit test pass-sweep model datasheet compare-md
+.PHONY: typ corners mc unit test pass-sweep model datasheet compare-md crossings crossings-ranges crossings-startup crossings-range
 
 typ:
 	signoff sim $(CONFIG) startup step loop noise regulator -j $(JOBS) --corner tt
@@ -18,6 +19,19 @@ typ:
 corners:
 	signoff sim $(CONFIG) step loop load_reg -j $(JOBS) --at retention=$(retention)
 	signoff sim $(CONFIG) startup noise regulator -j $(JOBS)
+
+# The crossings of the specification's ranges beyond the locked corners, run once and outside CI.
+# Each part empties its own folder, and make -k crossings runs the others after one that stops.
+crossings: crossings-ranges crossings-startup crossings-range
+
+crossings-ranges:
+	signoff sim benches/crossings.toml droop_unit idle step -j $(JOBS) --at retention=0,1 --out $(CROSSINGS_OUT)/ranges
+
+crossings-startup:
+	signoff sim benches/crossings.toml startup -j $(JOBS) --at fullload=0 --out $(CROSSINGS_OUT)/startup
+
+crossings-range:
+	signoff sim benches/crossings.toml range -j $(JOBS) --out $(CROSSINGS_OUT)/range
 
 mc:
 	signoff sim $(CONFIG) mc -j $(JOBS) --corner ss_cold --samples 30 --at vdd=$(VIN)

@@ -93,20 +93,39 @@ Rg_retain g_steady_set g_retain_pin 100Meg
 Vsense_retain_g g_retain_pin g_retain 0
 X4 vin_retain 0 vout_retain vin range_retain vin g_retain gate_retain ena_retain enb_retain 0 vout_retain ldo_range
 
+* We hold the latches of the stepped copy and of both steady copies through the operating point,
+* because nothing drives the retention copy's forced latch there and gmin stepping finds its
+* metastable point. ngspice releases them when the transient starts. The .ac copy needs no hold,
+* since RANGE low clears its forced latch and its own pull sets its join latch.
+.ic v(x1.forced)=0 v(x1.forced_bar)={vdd} v(x1.latch)={vdd} v(x1.latch_bar)=0 v(x1.shift_retain)=0 v(x1.shift_active)={vdd}
+.ic v(x3.forced)=0 v(x3.forced_bar)={vdd} v(x3.latch)={vdd} v(x3.latch_bar)=0 v(x3.shift_retain)=0 v(x3.shift_active)={vdd}
+.ic v(x4.forced)=0 v(x4.forced_bar)={vdd} v(x4.latch)=0 v(x4.latch_bar)={vdd} v(x4.shift_retain)={vdd} v(x4.shift_active)=0
+
 .control
 set num_threads=1
 
-op
-* Current drawn from G counts too, since the fold supplies it from VIN.
-let static_active_na = (i(vsense_active_vin) + i(vsense_active_vout) + max(i(vsense_active_g), 0)) * 1e9
-let static_retention_na = (i(vsense_retain_vin) + i(vsense_retain_vout) + i(vsense_retain_range) + max(i(vsense_retain_g), 0)) * 1e9
-let range_static_na = max(static_active_na, static_retention_na)
-echo "static_active_na = $&static_active_na"
-echo "static_retention_na = $&static_retention_na"
-echo "range_static_na = $&range_static_na"
-
 tran 20n 420u
 let gap = v(gate_sw) - v(g)
+
+* Each latch side's distance from the rail it was held at, summed over the copy
+let start_off_rail = v(x1.forced) + vdd - v(x1.forced_bar) + vdd - v(x1.latch) + v(x1.latch_bar) + v(x1.shift_retain) + vdd - v(x1.shift_active)
+let active_off_rail = v(x3.forced) + vdd - v(x3.forced_bar) + vdd - v(x3.latch) + v(x3.latch_bar) + v(x3.shift_retain) + vdd - v(x3.shift_active)
+let retention_off_rail = v(x4.forced) + vdd - v(x4.forced_bar) + v(x4.latch) + vdd - v(x4.latch_bar) + vdd - v(x4.shift_retain) + v(x4.shift_active)
+meas tran start_off_rail_max max start_off_rail from=0 to=9u
+meas tran active_off_rail_max max active_off_rail from=0 to=420u
+meas tran retention_off_rail_max max retention_off_rail from=0 to=420u
+let latch_off_rail_mv = max(start_off_rail_max, max(active_off_rail_max, retention_off_rail_max)) * 1e3
+* at most a tenth of VIN in all
+if latch_off_rail_mv > 100 * vdd
+  echo "Error: a latch left its rail by $&latch_off_rail_mv mV in all, so the copies are not in the states the bench intends"
+end
+
+* Current drawn from G counts too, since the fold supplies it from VIN.
+let static_active = (i(vsense_active_vin) + i(vsense_active_vout) + max(i(vsense_active_g), 0)) * 1e9
+let static_retention = (i(vsense_retain_vin) + i(vsense_retain_vout) + i(vsense_retain_range) + max(i(vsense_retain_g), 0)) * 1e9
+meas tran static_active_na avg static_active from=100u to=400u
+meas tran static_retention_na avg static_retention from=100u to=400u
+let range_static_na = max(static_active_na, static_retention_na)
 
 meas tran startup_join_min min v(x1.join) from=11u to=99u
 meas tran startup_gap_max max gap from=11u to=99u
@@ -161,6 +180,8 @@ meas tran park_g find v(g) at=419u
 meas tran park_switch find v(gate_sw) at=419u
 let disabled_gate_min_v = min(park_g, park_switch)
 
+echo "latch_off_rail_mv = $&latch_off_rail_mv"
+echo "range_static_na = $&range_static_na"
 echo "startup_join_min_v = $&startup_join_min_v"
 echo "startup_gap_max_mv = $&startup_gap_max_mv"
 echo "retention_gate_slew_v_per_us = $&retention_gate_slew_v_per_us"

@@ -580,3 +580,14 @@ still be printed where a fault breaks the state it is measured in. The idle
 bench now prints the operating point's VOUT and whether READY is set in the
 range asked for, and the rows idle_vout and idle_state judge them beside
 iq_idle.
+
+Range bench's retention copy read in its active range
+-----------------------------------------------------
+The range bench took its static currents from a plain operating point.
+Nothing drives the forced latch of its retention copy there, and gmin
+stepping found the latch's metastable point, 0.38 to 0.54 V on both sides,
+at tt, ss_cold, ss_hot, ff_hot and nine crossings. The copy then drew
+microamps and sat in the active range. The bench now holds every latch of
+its stepped and steady copies with .ic, reads the static currents from the
+transient, and refuses a run whose latches leave their rails. The retention
+copy draws 3.2 nA at tt and 55.6 nA at ff_hot.

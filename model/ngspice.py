@@ -32,7 +32,7 @@ class Corner:
             self.temp = float(environment["SIGNOFF_TEMP"])
             self.iload_min = float(environment["SIGNOFF_ILOAD_MIN"])
         except KeyError as missing:
-            raise SimulationError(f"{missing.args[0]} is not set; the model bench runs under signoff") from None
+            raise SimulationError(f"{missing.args[0]} is not set; this command bench runs under signoff") from None
         except ValueError as error:
             raise SimulationError(f"a corner setting is not a number: {error}") from None
         for path in (self.header, self.netlist):

@@ -33,40 +33,45 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit fa5cf7f ("Model bench: shorter transistor step, coarser first grid of the pass fit, 40 ps model step"), which ends `SIGNOFF OPEN` with both planted faults caught (only the docs and the pending texts changed after it). Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. "No figure" means that ngspice stopped before the run ended (see `doc/failures.rst`, "Time step collapse"), or that the post refused a run that does not show what the row asks for.
+All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit COMMIT, which ends `SIGNOFF OPEN` with both planted faults caught. Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. The simulator's absolute tolerances are set for nanoamp currents (abstol 1e-15, chgtol 1e-17), so every run of every bench and mismatch sample now finishes. Every bench that needs the enabled operating point (idle, loop, supply rejection and noise) takes it from a settling transient from EN, with every node set to its end and DC Newton alone, and each point is checked to be settled, regulating, READY and in the range asked for.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Quiescent current, 100 nA load (iq_idle) | at most 300 nA | 118 nA | tt, 1.32 V | met |
-| VOUT window, minimum to full load (vout_window) | at most 35 mV | 37.4 mV | tt, retention | missed, pending |
-| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 246 mV | ff_hot | met |
-| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 135 mV (100 to 135) | ff_hot, where the detector does not fire | met |
-| Loop phase margin (phase_margin) | at least 45 deg | 47.8 deg | ff_room, retention, minimum load | no figure at ss_cold, pending |
-| Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.887 V over 26 samples | ss_cold | 4 samples stop, pending |
-| Start-up to 2% of the settled VOUT (startup) | at most 300 us | 201 us | ss_cold, minimum load | met |
+| Quiescent current, 100 nA load (iq_idle) | at most 300 nA | 118.5 nA | tt, 1.32 V | met |
+| VOUT window, minimum to full load (vout_window) | at most 35 mV | 10.7 mV (3.7 to 10.7) | ff_hot, active | met |
+| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 245.7 mV | ff_hot | met |
+| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 130.8 mV (119.5 to 130.8) | ff_hot | met |
+| Loop phase margin (phase_margin) | at least 45 deg | 48.8 deg | ff_room, retention, minimum load | met |
+| Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.887 V over all 30 samples | ss_cold, sample 3 | met |
+| Start-up to 2% of the settled VOUT (startup) | at most 300 us | 200.9 us | ss_cold, minimum load | met |
 | Whole regulator, typical (function_typ) | at most 35 mV | 23.5 mV | tt | met |
 | Whole regulator, every corner (function) | at most 35 mV | 58.3 mV | ff_hot, a release phase | missed, pending |
-| Model against transistors, active undershoot (model_undershoot) | at most 20 % | 13.6 % (1.6 to 13.6), model 212 mV against 246 mV | ff_hot | met, model and schematic |
-| Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.30 dB | | missed, gates nothing |
-| Quiescent current, stretch (iq_stretch) | at most 150 nA | 118 nA | tt | met |
+| Model against transistors, active undershoot (model_undershoot) | at most 20 % | 16.0 % (2.9 to 16.0), model 206.3 mV against 245.7 mV | ff_hot | met, model and schematic |
+| Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.30 dB | tt, 5 mA | missed, gates nothing |
+| Quiescent current, stretch (iq_stretch) | at most 150 nA | 118.5 nA | tt | met |
 
 Rows of our own, from the same run:
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| Droop detector firing, retention (droop_fire_retention) | at most 100 ns | 153 ns at ss_hot | missed, pending |
-| Droop detector firing, active (droop_fire_active) | at most 40 ns | 54.8 ns at ss_hot | missed, pending |
-| Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 10 uV | met |
-| Start-up at 5 mA with RANGE pulled up (range_startup) | at most 300 us | 240 us at tt | no figure at ff_hot, pending |
-| Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 42.5 ns at ss_hot | no figure at tt and ss_cold, pending |
-| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 103 nA over 26 samples | 4 samples stop, pending |
-| The model's own active undershoot (model_undershoot_active) | at most 300 mV | 224 mV at tt (200 to 224), from the model | met |
+| VOUT and state at the idle current's operating point (idle_vout, idle_state) | 0.865 to 0.935 V, READY and the range asked | 0.898 to 0.909 V, all four in state | met |
+| Droop detector firing, retention (droop_fire_retention) | at most 100 ns | 153.6 ns at ff_hot (131 to 154) | missed, pending |
+| Droop detector firing, active (droop_fire_active) | at most 40 ns | 55.8 ns at ss_hot (48 to 56) | missed, pending |
+| Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 4.4 uV | met |
+| Start-up at 5 mA with RANGE pulled up (range_startup) | at most 300 us | 218.4 us at ss_hot | met |
+| Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 45.0 ns at ss_cold | met |
+| Wake during a ramp to 5 mA, dip and settled error (wake_ramp_dip, wake_ramp_settled) | 300 mV, 35 mV | 134 mV at ff_hot, 10.4 mV at ss_hot | met |
+| Wake at a constant 500 uA, dip and settled error (wake_constant_dip, wake_constant_settled) | 150 mV, 35 mV | 40.1 mV at ss_hot, 8.4 mV at ff_hot | met |
+| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 108.0 nA over all 30 samples | met |
+| The model's own active undershoot (model_undershoot_active) | at most 300 mV | 223.5 mV at tt (199.6 to 223.5), from the model | met |
 
-The regulator sequence's rows (every phase's dip and sag, the second step after a release) are listed in `signoff/ldo.toml`. Those met are the retention and active steps, the range entry and the 500 uA load in retention. Those not met stand in `signoff/pending` with their figures.
+The regulator sequence's rows (every phase's dip and sag, the second step after a release) are listed in `signoff/ldo.toml`. Those met are the retention and active steps, the range entry and the 500 uA load in retention. Those not met stand in `signoff/pending` with their figures. The load-regulation bench holds each point until it has settled and prints each point's settling time, 443 us at the longest (ss_cold, retention, the first step).
 
-A droop or a low VOUT now holds the active range until RANGE is released. So in the regulator and wake benches a 500 uA step or a loaded retention entry leaves the regulator active, and the posts withhold the wake figures of a wake that starts in the active range rather than report a wake that did not happen. Output noise from .noise at the minimum load is 119 uVrms from 10 Hz to 100 kHz at tt (`signoff sim signoff/ldo.toml noise_density --corner tt --at retention=0`, schematic), a bench that no row uses, so the full run leaves it out.
+A droop or a low VOUT holds the active range until RANGE is released. So in the regulator sequence a 500 uA step or a loaded retention entry leaves the regulator active, and the post withholds the figures of a wake that starts in the active range rather than report a wake that did not happen (dip_wake and dip_wake_again in `signoff/pending`). The wake bench reaches 500 uA in retention on a staircase, so both of its wakes start from retention at every corner. Output noise from .noise at the minimum load is 117 uVrms from 10 Hz to 100 kHz at tt (`signoff sim signoff/ldo.toml noise --corner tt`, schematic, from a settled operating point), a bench that no row uses, so the full run leaves it out.
 
-The model (`doc/model.rst`) matches the transistors' active undershoot within 14 % at every corner, and its detector pulse runs as long as the transistors'. It still leans on MD late in the ramp at ss_cold and ss_hot, where the transistors do not (`make compare-md`, and model_shares in `signoff/pending`). The planted fault that draws MD ten times too long is caught by model_undershoot at ss_hot (40.4 %) through that gap.
+The model (`doc/model.rst`) matches the transistors' active undershoot within 16 % at every corner. It still leans on MD late in the ramp at ss_cold and ss_hot, where the transistors do not (`make compare-md`, and model_shares in `signoff/pending`).
+
+The crossings of the specification's ranges beyond the locked corners (`make -k crossings`, `doc/design.rst`) show two failures that no locked corner shows, listed in `signoff/pending`: at ff, 1.08 V and 70 C the regulator does not hold 5 mA, and at fs, 1.08 V and 70 C the active undershoot is 313 mV.
 
 ## Using it
 
@@ -79,7 +84,7 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 | `bash .ci/run` | installs numpy and pytest into a venv under `build/`, then runs `make test`: the measurement and netlist tests, then `signoff run signoff/ldo.toml` over every corner, and prints `signoff/pending` (25 to 33 minutes on 8 cores) |
 | `make typ` | the whole regulator at the typical corner: start-up, load steps, .ac loop gain (Tian's double injection at G and VCTRL), .noise and the whole-regulator sequence |
 
-`make typ` and the other simulation targets exit non-zero while a row they run is missed. Other targets are `make corners RANGE=active` (or `RANGE=retention`), `make mc VIN=1.08` (the fixed-seed 30-sample mismatch set at ss, 0 C), `make pass-sweep` (the pass device's leakage and drive sweep), `make model` (the model's command bench at every corner and its tables at tt), `make datasheet` (the plots and tables of `doc/datasheet.rst`, from the whole run in `build/signoff/ldo` or another named by `RUN=`, and its own runs for the curves, the line transient, noise, supply rejection and the hot idle current) and `make compare-md` (the load step at every corner without MD's boost and without the detector's pull, on the transistors and on the model, recorded in `doc/datasheet.rst`).
+`make typ` and the other simulation targets exit non-zero while a row they run is missed. Other targets are `make corners RANGE=active` (or `RANGE=retention`), `make mc VIN=1.08` (the fixed-seed 30-sample mismatch set at ss, 0 C), `make pass-sweep` (the pass device's leakage and drive sweep), `make model` (the model's command bench at every corner and its tables at tt), `make datasheet` (the plots and tables of `doc/datasheet.rst`, from the whole run in `build/signoff/ldo` or another named by `RUN=`, and its own runs for the curves, the line transient, noise, supply rejection and the hot idle current), `make compare-md` (the load step at every corner without MD's boost and without the detector's pull, on the transistors and on the model, recorded in `doc/datasheet.rst`) and `make -k crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the locked corners, from `benches/crossings.toml`, outside CI, recorded in `doc/design.rst`).
 
 ## Layout of the project
 
