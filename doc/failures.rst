@@ -591,3 +591,17 @@ microamps and sat in the active range. The bench now holds every latch of
 its stepped and steady copies with .ic, reads the static currents from the
 transient, and refuses a run whose latches leave their rails. The retention
 copy draws 3.2 nA at tt and 55.6 nA at ff_hot.
+
+Regulator sequence whose wakes started from the active range
+------------------------------------------------------------
+In the whole-regulator sequence each wake at 500 uA came after a 500 uA
+step in retention or a retention entry at 500 uA. Both fire the droop
+detector at most corners, and a droop holds the active range until RANGE is
+released, so the wakes started from the active range and the post withheld
+their figures (dip_wake at every corner, dip_wake_again at four). The
+sequence now releases RANGE at the minimum load after each of those events,
+asks for retention again, waits 260 us and climbs to 500 uA on the
+load-regulation bench's staircase before the wake. Both wakes then start
+from retention at every corner and dip by 8 to 39 mV. The steps and the
+loaded entry that fire the detector are still in the sequence and keep
+their own rows.
