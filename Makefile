@@ -8,10 +8,16 @@ CROSSINGS_OUT ?= build/crossings
 
 retention := $(if $(filter retention,$(RANGE)),1,0)
 
+LAYOUT_OUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRC_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+# The kit's DRC script imports KLayout's Python module, which the venv lacks and PYTHON_EXE has
+DRC_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
 # The venv that .ci/run makes, with numpy and pytest for the post scripts, comes first when present.
 export PATH := $(CURDIR)/build/ci/venv/bin:$(PATH)
 
-.PHONY: typ corners mc unit test pass-sweep model datasheet compare-md crossings crossings-ranges crossings-startup crossings-range
+.PHONY: typ corners mc unit test pass-sweep model datasheet compare-md crossings crossings-ranges crossings-startup crossings-range layout drc lvs
 
 typ:
 	signoff sim $(CONFIG) startup step loop noise regulator -j $(JOBS) --corner tt
@@ -63,3 +69,21 @@ datasheet:
 compare-md:
 	$(PYTHON) scripts/compare_md.py
 	$(PYTHON) -m model.compare build/model
+
+# Old cells go first because Magic would paint over a .mag left from an earlier run
+layout:
+	mkdir -p $(LAYOUT_OUT)
+	rm -f $(LAYOUT_OUT)/*.mag $(LAYOUT_OUT)/*.gds $(LAYOUT_OUT)/*.ext
+	cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/ldo_pass_unit.tcl
+
+# Density is left to the finished macro. The deck takes its thread count from --density_thr.
+drc: layout
+	$(DRC_PYTHON) $(DRC_DECK) --path=$(LAYOUT_OUT)/ldo_pass_unit.gds --topcell=ldo_pass_unit \
+		--run_dir=$(LAYOUT_OUT)/drc --mp=1 --density_thr=1 --no_density
+
+# netgen exits 0 on a mismatch, so the report is read
+lvs: layout
+	cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/extract.tcl
+	netgen -batch source layout/lvs.tcl
+	grep -q "Final result: Circuits match uniquely" $(LAYOUT_OUT)/ldo_pass_unit.lvs.report
+	! grep -q "Property errors" $(LAYOUT_OUT)/ldo_pass_unit.lvs.report
