@@ -200,26 +200,26 @@ are written by ``make datasheet``.
      - 8 of 8
    * - VOUT error from 0.9 V, minimum to full load
      - active
-     - 19.4
-     - 30.5
-     - 30.5
+     - 4.35
+     - 4.35
+     - 10.7
      - mV
      - schematic
      - S
      - 5 of 5
    * - VOUT error from 0.9 V, minimum to full load
      - retention
-     - 15.3
-     - 37.4
-     - 37.4
+     - 3.68
+     - 4.5
+     - 10.5
      - mV
      - schematic
      - S
      - 5 of 5
    * - Undershoot, minimum load to 5 mA in 1 us
      - active
-     - 188
-     - 208
+     - 190
+     - 211
      - 246
      - mV
      - schematic
@@ -227,27 +227,27 @@ are written by ``make datasheet``.
      - 5 of 5
    * - Undershoot, minimum load to 500 uA in 1 us
      - retention
-     - 99.8
+     - 120
      - 122
-     - 135
+     - 131
      - mV
      - schematic
      - S
      - 5 of 5
    * - Overshoot on release, 5 mA to minimum load in 1 us
      - active
-     - 177
+     - 178
      - 186
-     - 265
+     - 266
      - mV
      - schematic
      - S
      - 5 of 5
    * - Overshoot on release, 500 uA to minimum load in 1 us
      - retention
-     - 172
-     - 209
-     - 209
+     - 170
+     - 208
+     - 208
      - mV
      - schematic
      - S
@@ -255,16 +255,16 @@ are written by ``make datasheet``.
    * - Release to VOUT within 0.9 V +- 35 mV
      - active
      - 23.2
-     - 65.3
-     - 86
+     - 65
+     - 86.1
      - us
      - schematic
      - S
      - 5 of 5
    * - Release to VOUT within 0.9 V +- 35 mV
      - retention
-     - 6.88
-     - 31.1
+     - 6.87
+     - 31
      - 81
      - us
      - schematic
@@ -272,40 +272,40 @@ are written by ``make datasheet``.
      - 5 of 5
    * - Droop detector firing after the ramp starts
      - active, 5 mA in 1 us
-     - 47.5
-     - 49.2
-     - 54.8
+     - 48.4
+     - 50.1
+     - 55.8
      - ns
      - schematic
      - S
      - 5 of 5
    * - Droop detector firing after the ramp starts
      - retention, 500 uA in 1 us
-     - 132
+     - 131
      - 135
-     - 153
+     - 154
      - ns
      - schematic
      - S
-     - 4 of 5
+     - 5 of 5
    * - Phase margin, least of five loads and two probes
      - active
-     - 51
-     - 51
-     - 74.1
+     - 51.5
+     - 51.9
+     - 73.9
      - deg
      - schematic
      - S
-     - 4 of 5
+     - 5 of 5
    * - Phase margin, least of five loads and two probes
      - retention
-     - 47.8
-     - 51
-     - 74.1
+     - 48.8
+     - 52.1
+     - 73.9
      - deg
      - schematic
      - S
-     - 4 of 5
+     - 5 of 5
    * - Start-up, EN to VOUT within 2 %
      - minimum load
      - 84.8
@@ -332,7 +332,7 @@ are written by ``make datasheet``.
      - dB
      - schematic
      - D
-     - 4 of 5
+     - 5 of 5
    * - Supply rejection at 1 MHz
      - 5 mA, active
      - 0.187
@@ -341,48 +341,48 @@ are written by ``make datasheet``.
      - dB
      - schematic
      - D
-     - 4 of 5
+     - 5 of 5
    * - Output noise, 10 Hz to 100 kHz
      - minimum load, active
-     - 110
-     - 119
-     - 151
+     - 103
+     - 118
+     - 148
      - uVrms
      - schematic
      - D
-     - 4 of 5
+     - 5 of 5
    * - Output noise, 10 Hz to 100 kHz
      - minimum load, retention
-     - 110
-     - 119
-     - 143
+     - 105
+     - 121
+     - 140
      - uVrms
      - schematic
      - D
-     - 4 of 5
+     - 5 of 5
    * - RANGE falling to all ten segments on G
      - wake during a ramp to 5 mA
-     - 12.2
-     -
-     - 42.5
+     - 18.3
+     - 27.6
+     - 45
      - ns
      - schematic
      - S
-     - 3 of 5
+     - 5 of 5
    * - VOUT dip on a wake
      - wake during a ramp to 5 mA
-     - 72.3
-     -
-     - 139
+     - 65.7
+     - 72.2
+     - 134
      - mV
      - schematic
      - S
-     - 3 of 5
+     - 5 of 5
    * - VOUT peak on VIN 1.08 to 1.32 V in 1 us
      - minimum load, active
      - 213
-     - 280
-     - 280
+     - 279
+     - 279
      - mV
      - schematic
      - D
@@ -390,17 +390,17 @@ are written by ``make datasheet``.
    * - VOUT peak on VIN 1.08 to 1.32 V in 1 us
      - minimum load, retention
      - 226
-     -
-     - 299
+     - 292
+     - 298
      - mV
      - schematic
      - D
-     - 4 of 5
+     - 5 of 5
    * - VOUT peak on VIN 1.32 to 1.08 V in 1 us
      - minimum load, active
      - -233
-     - -118
-     - -66
+     - -117
+     - -66.1
      - mV
      - schematic
      - D
@@ -408,17 +408,17 @@ are written by ``make datasheet``.
    * - VOUT peak on VIN 1.32 to 1.08 V in 1 us
      - minimum load, retention
      - -229
-     -
-     - -92.5
+     - -156
+     - -93
      - mV
      - schematic
      - D
-     - 4 of 5
+     - 5 of 5
    * - VIN rise to VOUT back within 35 mV
      - minimum load, active
      - 32.7
-     - 167
-     - 294
+     - 170
+     - 293
      - us
      - schematic
      - D
@@ -426,16 +426,16 @@ are written by ``make datasheet``.
    * - VIN rise to VOUT back within 35 mV
      - minimum load, retention
      - 37.5
-     -
-     - 147
+     - 201
+     - 201
      - us
      - schematic
      - D
-     - 3 of 5
+     - 4 of 5
    * - VIN fall to VOUT back within 35 mV
      - minimum load, active
      - 88.4
-     - 399
+     - 398
      - 470
      - us
      - schematic
@@ -443,35 +443,35 @@ are written by ``make datasheet``.
      - 5 of 5
    * - VIN fall to VOUT back within 35 mV
      - minimum load, retention
-     - 130
-     -
-     - 209
+     - 68
+     - 148
+     - 213
      - us
      - schematic
      - D
-     - 4 of 5
+     - 5 of 5
    * - Undershoot, minimum load to 5 mA in 1 us
      - active, behavioural model
      - 200
-     - 224
-     - 224
+     - 223
+     - 223
      - mV
      - model
      - S
      - 5 of 5
    * - Model against transistors, that undershoot
      - active
-     - 1.62
-     - 7.61
-     - 13.6
+     - 2.89
+     - 6.1
+     - 16
      - %
      - model
      - S
      - 5 of 5
    * - Largest settled error, whole-regulator sequence
      - enable, ranges, load steps
-     - 23.5
-     - 23.5
+     - 23.8
+     - 23.8
      - 58.3
      - mV
      - schematic
@@ -485,24 +485,11 @@ are written by ``make datasheet``.
      - V
      - schematic
      - S
-     - 26 of 30
+     - 30 of 30
 
-S is ``signoff run signoff/ldo.toml`` on commit fa5cf7f. D is ``make datasheet`` (``python3 scripts/datasheet.py``), its runs on commit c11c314. These runs gave no figure:
+S is ``signoff run signoff/ldo.toml`` on commit 904cf67. D is ``make datasheet`` (``python3 scripts/datasheet.py``), its runs on commit 904cf67 with uncommitted changes. These runs gave no figure:
 
-- Droop detector firing after the ramp starts (retention, 500 uA in 1 us): ff_hot_retention_1: the detector did not fire
-- Phase margin, least of five loads and two probes (active): ss_cold_retention_0: no operating point
-- Phase margin, least of five loads and two probes (retention): ss_cold_retention_1: no operating point
-- Supply rejection at 1 kHz (5 mA, active): ss_cold_fullload_1.0_retention_0.0: the operating point has VOUT at 0.0904 V
-- Supply rejection at 1 MHz (5 mA, active): ss_cold_fullload_1.0_retention_0.0: the operating point has VOUT at 0.0904 V
-- Output noise, 10 Hz to 100 kHz (minimum load, active): ss_cold_retention_0.0: the operating point has VOUT at 0.24 V
-- Output noise, 10 Hz to 100 kHz (minimum load, retention): ss_cold_retention_1.0: the operating point has VOUT at 0.253 V
-- RANGE falling to all ten segments on G (wake during a ramp to 5 mA): ss_cold: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase; tt: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase
-- VOUT dip on a wake (wake during a ramp to 5 mA): ss_cold: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase; tt: the post refused the run: GATE_SW already sits at G when RANGE falls in the wake phase
-- VOUT peak on VIN 1.08 to 1.32 V in 1 us (minimum load, retention): tt_retention_1.0: ngspice stopped at 511 us (time step too small)
-- VOUT peak on VIN 1.32 to 1.08 V in 1 us (minimum load, retention): tt_retention_1.0: ngspice stopped at 511 us (time step too small)
-- VIN rise to VOUT back within 35 mV (minimum load, retention): ss_cold_retention_1.0: VOUT is not back within 35 mV by the next edge; tt_retention_1.0: ngspice stopped at 511 us (time step too small)
-- VIN fall to VOUT back within 35 mV (minimum load, retention): tt_retention_1.0: ngspice stopped at 511 us (time step too small)
-- VOUT at 5 mA, 30 mismatch samples (ss_cold, VIN 1.08 V): ss_cold_sample_13: ngspice stopped at 451 us (time step too small); ss_cold_sample_25: ngspice stopped at 5 us (time step too small); ss_cold_sample_29: ngspice stopped at 451 us (time step too small); ss_cold_sample_9: ngspice stopped at 450 us (time step too small)
+- VIN rise to VOUT back within 35 mV (minimum load, retention): ss_cold_retention_1.0: VOUT is not back within 35 mV by the next edge
 
 .. end generated characteristics
 
@@ -645,22 +632,22 @@ Undershoot from the minimum load, against the step and its edge:
    * - 0.5 mA
      - 224 mV
      - 174 mV
-     - 145 mV
-     - 142 mV
+     - 144 mV
+     - 141 mV
    * - 1 mA
      - 260 mV
-     - 204 mV
-     - 159 mV
-     - 141 mV
+     - 203 mV
+     - 158 mV
+     - 140 mV
    * - 2 mA
      - 303 mV
-     - 239 mV
+     - 238 mV
      - 181 mV
-     - 150 mV
+     - 149 mV
    * - 5 mA
      - 372 mV
-     - 291 mV
-     - 224 mV
+     - 290 mV
+     - 223 mV
      - 174 mV
 
 
@@ -698,7 +685,7 @@ Settled VOUT against load, with the EA and with VCTRL frozen at its idle level:
 VIN 1.08 to 1.32 V in 1 us lifts the model's VOUT by 166 mV, and 1.32 to 1.08 V lowers it by 11 mV, at the minimum load. The model runs only 3 us past each edge, so it leaves out the slow fall that the transistors show tens of microseconds after VIN falls.
 
 
-From the parameters that ``signoff run signoff/ldo.toml`` on commit fa5cf7f fitted at tt.
+From the parameters that ``signoff run signoff/ldo.toml`` on commit 904cf67 fitted at tt.
 
 .. end generated model
 
@@ -720,22 +707,10 @@ both undershoots) are judged on the schematic until the layout exists.
      - Limit
      - Result
      - Reason
-   * - vout_window
-     - at most 35 mV
-     - 37.3977 mV (at most 35) at tt retention=1
-     - 37.4 mV at tt in retention against 35 mV. At the 150 uA point VOUT sits at 0.937 V, because the EA has not pulled it back within the 60 us hold. The other nine runs give 15.3 to 30.5 mV.
-   * - phase_margin
-     - at least 45 deg
-     - 2 of 10 runs gave no value
-     - met at eight runs, 47.8 degrees at worst (ff_room, retention, minimum load). At ss_cold in both ranges DC Newton and ngspice's transient fallback both fail, so those runs give no figure. At ff_room the full-load retention point settles in the forced active range, so that point's margin is not the retention state. At tt in retention the third load point's operating point failed in a run of the changed EA, and the fourth landed 13 mV low, so there only the two lowest loads are trusted.
-   * - mismatch_vout
-     - at least 0.85 V
-     - 4 of 30 runs gave no value
-     - the 26 samples that complete stay at 0.887 V or more at 5 mA, against 0.85 V. Samples 9, 13 and 29 stop 450 us into the run, where the 5 mA ramp starts, and sample 25 at 5 us, at the EN edge.
    * - function
      - at most 35 mV
-     - 58.3182 mV (at most 35) at ff_hot
-     - 58.3 mV at ff_hot against 35 mV, in a release phase. The other corners give 23.5 to 28.5 mV.
+     - 58.2615 mV (at most 35) at ff_hot
+     - 58.3 mV at ff_hot against 35 mV, in a release phase. The other corners give 23.8 to 27.5 mV.
 
 .. end generated misses
 
@@ -751,66 +726,34 @@ The rows below are our own, beyond the specification's.
      - Limit
      - Result
      - Reason
-   * - range_startup
-     - at most 300 us
-     - 1 of 5 runs gave no value
-     - met at four corners, 240 us at worst (tt). The run at ff_hot stops at 119 us.
-   * - mc_idle
-     - at most 300 nA
-     - 4 of 30 runs gave no value
-     - the 26 samples that complete idle at 84 to 103 nA. Samples 9, 13 and 29 stop where the 5 mA ramp starts, and sample 25 at the EN edge.
    * - dip_step_after_release
      - at most 300 mV
-     - 337.444 mV (at most 300) at ss_cold
-     - 337 mV at ss_cold against 300 mV. The other corners give 189 to 246 mV.
+     - 341.075 mV (at most 300) at ss_cold
+     - 341 mV at ss_cold against 300 mV. The other corners give 190 to 247 mV.
    * - dip_entry_loaded
      - at most 150 mV
-     - 152.767 mV (at most 150) at ff_hot
-     - 153 mV at ff_hot against 150 mV. The other corners give 78 to 90 mV.
-   * - dip_wake
-     - at most 150 mV
-     - 5 of 5 runs gave no value
-     - no figure. A 500 uA step in retention fires the droop detector, which holds the active range, so the regulator is already active when RANGE falls and the post withholds the figure.
-   * - dip_wake_again
-     - at most 150 mV
-     - 4 of 5 runs gave no value
-     - 7.6 mV at ff_hot, the one corner whose second wake starts from retention. At the other four, entering retention at 500 uA fires the detector, and the post withholds the figure as for dip_wake.
+     - 152.663 mV (at most 150) at ff_hot
+     - 152.7 mV at ff_hot against 150 mV. The other corners give 78 to 90 mV.
    * - sag_after_release_retention
      - at most 35 mV
-     - 128.656 mV (at most 35) at ss_hot
-     - 129 mV at ss_hot against 35 mV, and 30 to 84 mV at the other corners. After the overshoot of a release, F sits high and comes down at the fold's few nA.
+     - 126.385 mV (at most 35) at ss_hot
+     - 126 mV at ss_hot against 35 mV, and 31 to 84 mV at the other corners. After the overshoot of a release, F sits high and comes down at the fold's few nA.
    * - sag_after_release
      - at most 35 mV
-     - 127.232 mV (at most 35) at ss_hot
-     - 127 mV at ss_hot against 35 mV. The other corners give 0 to 23 mV.
+     - 126.409 mV (at most 35) at ss_hot
+     - 126 mV at ss_hot against 35 mV. The other corners give 0 to 24 mV.
    * - sag_after_second_release
      - at most 35 mV
-     - 129.608 mV (at most 35) at ss_hot
+     - 129.59 mV (at most 35) at ss_hot
      - 130 mV at ss_hot against 35 mV. The other corners give 0 to 77 mV.
-   * - wake_join
-     - at most 300 ns
-     - 2 of 5 runs gave no value
-     - 15.3 ns at ff_hot, 12.2 at ff_room and 42.5 at ss_hot. At tt and ss_cold the 500 uA climb of 50 us leaves VOUT low enough to force the active range before the wake, so the post refuses those runs.
-   * - wake_ramp_dip
-     - at most 300 mV
-     - 2 of 5 runs gave no value
-     - 139 mV at ff_hot, 85 at ff_room, 72 at ss_hot. No figure at tt and ss_cold, as for wake_join.
-   * - wake_ramp_settled
-     - at most 35 mV
-     - 2 of 5 runs gave no value
-     - 10.2 mV at ss_hot at worst where it runs. No figure at tt and ss_cold, as for wake_join.
-   * - wake_constant_settled
-     - at most 35 mV
-     - 2 of 5 runs gave no value
-     - no figure at tt and ss_cold, as for wake_join.
    * - droop_fire_retention
      - at most 100 ns
-     - 1 of 5 runs gave no value
-     - the detector fires 132 to 153 ns after a 500 uA ramp starts, against 100 ns. At ff_hot the detector does not fire at all, and VOUT slides to 0.776 V at the end of the ramp (134.5 mV, inside the undershoot limit). Its first stage moves only after about 15 mV of droop and builds up from a few nA.
+     - 153.646 ns (at most 100) at ff_hot retention=1
+     - the detector fires 131 to 154 ns after a 500 uA ramp starts, against 100 ns, latest at ff_hot. Its first stage moves only after about 15 mV of droop and builds up from a few nA.
    * - droop_fire_active
      - at most 40 ns
-     - 54.7943 ns (at most 40) at ss_hot retention=0
-     - 47.5 to 54.8 ns after a 5 mA ramp starts, against 40 ns.
+     - 55.775 ns (at most 40) at ss_hot retention=0
+     - 48 to 56 ns after a 5 mA ramp starts, against 40 ns, latest at ss_hot.
 
 .. end generated own misses
 

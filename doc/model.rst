@@ -86,8 +86,8 @@ time at full load, and the model's over its 4 us run.
 Agreement
 ---------
 
-From ``signoff run signoff/ldo.toml`` inside ``bash .ci/run`` on a fresh clone of commit fa5cf7f
-(schematic, kit models):
+From ``signoff run signoff/ldo.toml`` inside ``bash .ci/run`` on a fresh clone of commit 904cf67
+(schematic, kit models, with abstol 1e-15 and chgtol 1e-17):
 
 .. list-table::
    :header-rows: 1
@@ -98,30 +98,33 @@ From ``signoff run signoff/ldo.toml`` inside ``bash .ci/run`` on a fresh clone o
      - Error
      - Minimum, transistors and model
    * - tt
-     - 208.2 mV
-     - 224.0 mV
-     - 7.6 %
-     - 69 and 72 ns
+     - 210.6 mV
+     - 223.5 mV
+     - 6.1 %
+     - 70 and 72 ns
    * - ss_cold
-     - 217.6 mV
-     - 214.0 mV
-     - 1.6 %
-     - 77 and 76 ns
+     - 220.0 mV
+     - 213.6 mV
+     - 2.9 %
+     - 78 and 76 ns
    * - ss_hot
-     - 187.8 mV
-     - 200.1 mV
-     - 6.5 %
+     - 189.8 mV
+     - 199.6 mV
+     - 5.2 %
      - 77 and 80 ns
    * - ff_room
-     - 194.2 mV
-     - 214.2 mV
-     - 10.3 %
-     - 61 and 65 ns
+     - 197.9 mV
+     - 213.7 mV
+     - 8.0 %
+     - 62 and 65 ns
    * - ff_hot
      - 245.7 mV
-     - 212.2 mV
-     - 13.6 %
+     - 206.3 mV
+     - 16.0 %
      - 1000 and 1000 ns
+
+With the looser default tolerances of the earlier runs the errors were 1.6 to 13.6 %, and the largest
+change is at ff_hot, where the model's own undershoot fell from 212.2 to 206.3 mV.
 
 We read both waveforms at tt, ss_hot and ff_hot, in the model bench's runs of commit aa47507, whose model
 differs from fa5cf7f only in its integration step and the pass fit's first grid. The first 60 ns agree within a few millivolts at each of
@@ -130,7 +133,7 @@ them, up to the detector's firing. The detector's pulse runs from 52 to 108 ns i
 176 mV at 80 ns, where the transistors already turn), and the model comes back more slowly: 61 mV low at
 150 ns, where the transistors are back at their starting level. Later in the ramp both sit 110 to 125 mV
 low. At ff_hot the minimum is the slide at the end of the ramp in both, with the detector quiet after its
-first pulse and the fold held at MC2's limit, and the transistors slide further (246 against 212 mV).
+first pulse and the fold held at MC2's limit, and the transistors slide further (246 against 212 mV in those runs, and against 206 mV in the run of 904cf67).
 
 Where the model and the transistors part
 ----------------------------------------
@@ -140,7 +143,7 @@ from 214 to 242 mV at ss_cold and from 200 to 262 mV at ss_hot, with its minimum
 the slow corners. The transistors' undershoot stays at 207, 217 and 187 mV, with the minimum in the first
 dip (``signoff sim`` of the model bench on a copy with the patch, commit aa47507). So the model gives MD
 more weight late in the ramp at the slow corners than the transistors do, and the comparison row catches
-the fault at ss_hot (40.4 % in the run of fa5cf7f) through that gap rather than through a deeper transistor dip. ``make
+the fault at ss_hot (38.8 % in the run of 904cf67, 40.4 % in the earlier run of fa5cf7f) through that gap rather than through a deeper transistor dip. ``make
 compare-md`` shows the same gap with MD's boost cut outright (``doc/datasheet.rst``, "Undershoot with and
 without the dynamic bias"), and it stands in ``signoff/pending`` as model_shares.
 

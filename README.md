@@ -33,7 +33,7 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit COMMIT, which ends `SIGNOFF OPEN` with both planted faults caught. Nothing is drawn or extracted yet. Where a row is not met, `signoff/pending` gives the reason. The simulator's absolute tolerances are set for nanoamp currents (abstol 1e-15, chgtol 1e-17), so every run of every bench and mismatch sample now finishes. Every bench that needs the enabled operating point (idle, loop, supply rejection and noise) takes it from a settling transient from EN, with every node set to its end and DC Newton alone, and each point is checked to be settled, regulating, READY and in the range asked for.
+All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 904cf67, which ends `SIGNOFF OPEN` with both planted faults caught. Only pass segment 0 with its replica units is drawn so far (`make layout drc lvs`, DRC clean and LVS matched), no row uses it yet, and nothing is extracted. Where a row is not met, `signoff/pending` gives the reason. The simulator's absolute tolerances are set for nanoamp currents (abstol 1e-15, chgtol 1e-17), so every run of every bench and mismatch sample now finishes. Every bench that needs the enabled operating point (idle, loop, supply rejection and noise) takes it from a settling transient from EN, with every node set to its end and DC Newton alone, and each point is checked to be settled, regulating, READY and in the range asked for.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ All figures come from the schematic (hand-written netlists with the kit's models
 | Loop phase margin (phase_margin) | at least 45 deg | 48.8 deg | ff_room, retention, minimum load | met |
 | Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.887 V over all 30 samples | ss_cold, sample 3 | met |
 | Start-up to 2% of the settled VOUT (startup) | at most 300 us | 200.9 us | ss_cold, minimum load | met |
-| Whole regulator, typical (function_typ) | at most 35 mV | 23.5 mV | tt | met |
+| Whole regulator, typical (function_typ) | at most 35 mV | 23.8 mV | tt | met |
 | Whole regulator, every corner (function) | at most 35 mV | 58.3 mV | ff_hot, a release phase | missed, pending |
 | Model against transistors, active undershoot (model_undershoot) | at most 20 % | 16.0 % (2.9 to 16.0), model 206.3 mV against 245.7 mV | ff_hot | met, model and schematic |
 | Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.30 dB | tt, 5 mA | missed, gates nothing |
@@ -62,14 +62,15 @@ Rows of our own, from the same run:
 | Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 45.0 ns at ss_cold | met |
 | Wake during a ramp to 5 mA, dip and settled error (wake_ramp_dip, wake_ramp_settled) | 300 mV, 35 mV | 134 mV at ff_hot, 10.4 mV at ss_hot | met |
 | Wake at a constant 500 uA, dip and settled error (wake_constant_dip, wake_constant_settled) | 150 mV, 35 mV | 40.1 mV at ss_hot, 8.4 mV at ff_hot | met |
+| Wakes at 500 uA in the regulator sequence (dip_wake, dip_wake_again) | at most 150 mV | 39.1 mV at ss_hot | met |
 | Idle current of each mismatch sample (mc_idle) | at most 300 nA | 108.0 nA over all 30 samples | met |
 | The model's own active undershoot (model_undershoot_active) | at most 300 mV | 223.5 mV at tt (199.6 to 223.5), from the model | met |
 
-The regulator sequence's rows (every phase's dip and sag, the second step after a release) are listed in `signoff/ldo.toml`. Those met are the retention and active steps, the range entry and the 500 uA load in retention. Those not met stand in `signoff/pending` with their figures. The load-regulation bench holds each point until it has settled and prints each point's settling time, 443 us at the longest (ss_cold, retention, the first step).
+The regulator sequence's rows (every phase's dip and sag, the second step after a release) are listed in `signoff/ldo.toml`. Those met are the retention and active steps, the range entry, the 500 uA load in retention and both wakes at 500 uA (8 to 39 mV). Those not met stand in `signoff/pending` with their figures. The load-regulation bench holds each point until it has settled and prints each point's settling time, 443 us at the longest (ss_cold, retention, the first step).
 
-A droop or a low VOUT holds the active range until RANGE is released. So in the regulator sequence a 500 uA step or a loaded retention entry leaves the regulator active, and the post withholds the figures of a wake that starts in the active range rather than report a wake that did not happen (dip_wake and dip_wake_again in `signoff/pending`). The wake bench reaches 500 uA in retention on a staircase, so both of its wakes start from retention at every corner. Output noise from .noise at the minimum load is 117 uVrms from 10 Hz to 100 kHz at tt (`signoff sim signoff/ldo.toml noise --corner tt`, schematic, from a settled operating point), a bench that no row uses, so the full run leaves it out.
+A droop or a low VOUT holds the active range until RANGE is released. So a 500 uA step or a loaded retention entry leaves the regulator active, and the posts withhold the figures of a wake that starts in the active range rather than report a wake that did not happen. The regulator sequence and the wake bench therefore release RANGE after such an event, ask for retention again and reach 500 uA on a staircase, and every wake in them starts from retention at every corner. Output noise from .noise at the minimum load is 117 uVrms from 10 Hz to 100 kHz at tt (`signoff sim signoff/ldo.toml noise --corner tt`, schematic, from a settled operating point), a bench that no row uses, so the full run leaves it out.
 
-The model (`doc/model.rst`) matches the transistors' active undershoot within 16 % at every corner. It still leans on MD late in the ramp at ss_cold and ss_hot, where the transistors do not (`make compare-md`, and model_shares in `signoff/pending`).
+The model (`doc/model.rst`) matches the transistors' active undershoot within 16 % at every corner. It still leans on MD late in the ramp at ss_cold and ss_hot, where the transistors do not (`make compare-md`, and model_shares in `signoff/pending`). The planted fault that draws MD ten times too long is caught by model_undershoot at ss_hot (38.8 %) through that gap, and the one that drives the detector's pull from its second stage by iq_idle (59.3 uA).
 
 The crossings of the specification's ranges beyond the locked corners (`make -k crossings`, `doc/design.rst`) show two failures that no locked corner shows, listed in `signoff/pending`: at ff, 1.08 V and 70 C the regulator does not hold 5 mA, and at fs, 1.08 V and 70 C the active undershoot is 313 mV.
 
@@ -81,7 +82,7 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs numpy and pytest into a venv under `build/`, then runs `make test`: the measurement and netlist tests, then `signoff run signoff/ldo.toml` over every corner, and prints `signoff/pending` (25 to 33 minutes on 8 cores) |
+| `bash .ci/run` | installs numpy and pytest into a venv under `build/`, then runs `make test`: the measurement and netlist tests, then `signoff run signoff/ldo.toml` over every corner, and prints `signoff/pending` (about 23 minutes on 8 cores) |
 | `make typ` | the whole regulator at the typical corner: start-up, load steps, .ac loop gain (Tian's double injection at G and VCTRL), .noise and the whole-regulator sequence |
 
 `make typ` and the other simulation targets exit non-zero while a row they run is missed. Other targets are `make corners RANGE=active` (or `RANGE=retention`), `make mc VIN=1.08` (the fixed-seed 30-sample mismatch set at ss, 0 C), `make pass-sweep` (the pass device's leakage and drive sweep), `make model` (the model's command bench at every corner and its tables at tt), `make datasheet` (the plots and tables of `doc/datasheet.rst`, from the whole run in `build/signoff/ldo` or another named by `RUN=`, and its own runs for the curves, the line transient, noise, supply rejection and the hot idle current), `make compare-md` (the load step at every corner without MD's boost and without the detector's pull, on the transistors and on the model, recorded in `doc/datasheet.rst`) and `make -k crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the locked corners, from `benches/crossings.toml`, outside CI, recorded in `doc/design.rst`).
@@ -91,6 +92,7 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` (everything but pass segments 1 to 9) and the top level `ldo` |
+| `layout/` | the Magic scripts that draw, extract and check the drawn cells (so far `ldo_pass_unit`), run by `make layout`, `make drc` and `make lvs` |
 | `benches/` | plain ngspice decks, one a bench, with their Python post scripts in `benches/post/` |
 | `measure/` | the measurement code: waveform reader, undershoot, overshoot, settling, phase margin from Tian's injections |
 | `model/` | the behavioural model written as its equations, its block simulations and fits, and its command bench |
