@@ -93,10 +93,10 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` (everything but pass segments 1 to 9) and the top level `ldo` |
 | `layout/` | the Magic scripts that draw, extract and check the drawn cells (so far `ldo_pass_unit`), run by `make layout`, `make drc` and `make lvs` |
-| `benches/` | plain ngspice decks, one a bench, with their Python post scripts in `benches/post/` |
-| `measure/` | the measurement code: waveform reader, undershoot, overshoot, settling, phase margin from Tian's injections |
+| `benches/` | plain ngspice decks, one a bench, with their Python post scripts in `benches/post/`, `settled.py` for the benches that take their operating point from a settling run, and the crossings' configuration |
+| `measure/` | the measurement code: waveform reader, undershoot, overshoot, settling, phase margin from Tian's injections, and the checks of a settled operating point |
 | `model/` | the behavioural model written as its equations, its block simulations and fits, and its command bench |
-| `scripts/` | the datasheet generator, the comparison without MD and the pass-device sweep |
+| `scripts/` | the datasheet generator, the comparison without MD, the pass-device sweep and the droop detector's unit bench at the crossings |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the model on cases with a known answer, netlist rules, and the planted faults |
 | `doc/` | the datasheet with its plots, design notes, the model, the design review table and the design failures met |
