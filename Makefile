@@ -70,20 +70,29 @@ compare-md:
 	$(PYTHON) scripts/compare_md.py
 	$(PYTHON) -m model.compare build/model
 
+# Drawn cells, each with the schematic files it is matched against, subcells first
+CELLS := ldo_pass_unit
+schematics_ldo_pass_unit := ldo_replica.spice ldo_pass_unit.spice
+
 # Old cells go first because Magic would paint over a .mag left from an earlier run
 layout:
 	mkdir -p $(LAYOUT_OUT)
 	rm -f $(LAYOUT_OUT)/*.mag $(LAYOUT_OUT)/*.gds $(LAYOUT_OUT)/*.ext
-	cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/ldo_pass_unit.tcl
+	for cell in $(CELLS); do (cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/$$cell.tcl) || exit 1; done
 
 # Density is left to the finished macro. The deck takes its thread count from --density_thr.
 drc: layout
-	$(DRC_PYTHON) $(DRC_DECK) --path=$(LAYOUT_OUT)/ldo_pass_unit.gds --topcell=ldo_pass_unit \
-		--run_dir=$(LAYOUT_OUT)/drc --mp=1 --density_thr=1 --no_density
+	for cell in $(CELLS); do \
+		$(DRC_PYTHON) $(DRC_DECK) --path=$(LAYOUT_OUT)/$$cell.gds --topcell=$$cell \
+			--run_dir=$(LAYOUT_OUT)/drc/$$cell --mp=1 --density_thr=1 --no_density || exit 1; \
+	done
 
-# netgen exits 0 on a mismatch, so the report is read
+# netgen exits 0 on a mismatch and on an error in its script, so the report is read, and an old one
+# is removed first so that it cannot stand in
 lvs: layout
-	cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/extract.tcl
-	netgen -batch source layout/lvs.tcl
-	grep -q "Final result: Circuits match uniquely" $(LAYOUT_OUT)/ldo_pass_unit.lvs.report
-	! grep -q "Property errors" $(LAYOUT_OUT)/ldo_pass_unit.lvs.report
+	$(foreach cell,$(CELLS),\
+		rm -f $(LAYOUT_OUT)/$(cell).lvs.report $(LAYOUT_OUT)/$(cell).lvs.spice && \
+		(cd $(LAYOUT_OUT) && CELL=$(cell) $(MAGIC) $(CURDIR)/layout/extract.tcl) && \
+		CELL=$(cell) SCHEMATICS="$(schematics_$(cell))" netgen -batch source layout/lvs.tcl && \
+		grep -q "Final result: Circuits match uniquely" $(LAYOUT_OUT)/$(cell).lvs.report && \
+		! grep -q "Property errors" $(LAYOUT_OUT)/$(cell).lvs.report && ) true

@@ -1,6 +1,7 @@
-load ldo_pass_unit
+set cell $env(CELL)
+load $cell
 extract style ngspice()
 extract all
 ext2spice lvs
-ext2spice -o ldo_pass_unit.lvs.spice
+ext2spice -o $cell.lvs.spice
 quit -noprompt
