@@ -93,6 +93,6 @@ lvs: layout
 	$(foreach cell,$(CELLS),\
 		rm -f $(LAYOUT_OUT)/$(cell).lvs.report $(LAYOUT_OUT)/$(cell).lvs.spice && \
 		(cd $(LAYOUT_OUT) && CELL=$(cell) $(MAGIC) $(CURDIR)/layout/extract.tcl) && \
-		CELL=$(cell) SCHEMATICS="$(schematics_$(cell))" netgen -batch source layout/lvs.tcl && \
+		CELL=$(cell) SCHEMATICS="$(schematics_$(cell))" LAYOUT_OUT=$(LAYOUT_OUT) netgen -batch source layout/lvs.tcl && \
 		grep -q "Final result: Circuits match uniquely" $(LAYOUT_OUT)/$(cell).lvs.report && \
 		! grep -q "Property errors" $(LAYOUT_OUT)/$(cell).lvs.report && ) true
