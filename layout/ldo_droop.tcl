@@ -1,0 +1,33 @@
+set layout_cell ldo_droop
+
+# name drain gate source w l, ratioed devices side by side
+set nmos {
+    xmrs SR SR VSS 0.5 4
+    xmr VB VB SR 0.5 1
+    xmcg D1 VB S 0.5 1
+    xmsink S NB VSS 1.5 4
+    xmpln PL NB VSS 1 4
+    xmclamp VIN PL D1 1 0.5
+    xmins D2N VIN VSS 0.15 4
+    xmin D2 D1 D2N 0.15 0.5
+    xmbn D2B D2 VSS 0.3 0.13
+    xmdn DROOP D2B VSS 0.5 0.13
+    xmpull G DROOP VSS 0.3 1
+}
+set pmos {
+    xmrp VB PL VIN 0.15 1.2
+    xmpl PL PL VIN 0.5 1
+    xmload D1 PL VIN 0.9 1
+    xmip D2 D1 VIN 0.7 0.13
+    xmbp D2B D2 VIN 0.3 0.13
+    xmdp DROOP D2B VIN 1 0.13
+}
+# name top bottom size
+set caps {
+    xcpl PL VIN 5
+    xcvb VB VSS 8
+    xcc S VOUT 11.5
+}
+set ports {VIN VSS VOUT G NB DROOP}
+
+source [file join [file dirname [info script]] three_channels.tcl]

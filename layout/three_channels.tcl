@@ -1,0 +1,227 @@
+# Devices in two rows with their terminals on vertical lines to one track a net in three channels,
+# gates below the NMOS and above the PMOS, drains and sources between the rows.
+
+set pitch 0.7
+set gap 0.8
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {cell name x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+proc extent {cell} {
+    load $cell
+    select top cell
+    set bbox [box values]
+    set ports {}
+    foreach terminal {D S G} {
+        findlabel $terminal
+        lassign [box values] x y
+        lappend ports $terminal $x $y
+    }
+    return [list $bbox $ports]
+}
+
+drc off
+load $::layout_cell
+box 0 0 0 0
+
+
+proc channel_nets {devices terminals} {
+    set nets {}
+    foreach {name d g s w l} $devices {
+        foreach t $terminals { lappend nets [set $t] }
+    }
+    return $nets
+}
+set low_nets [lsort -unique [channel_nets $nmos g]]
+set middle_nets [lsort -unique [concat [channel_nets $nmos {d s}] [channel_nets $pmos {d s}]]]
+set high_nets [channel_nets $pmos g]
+foreach {name top bottom size} $caps { lappend high_nets $top $bottom }
+set high_nets [lsort -unique $high_nets]
+
+# rows and channels from the bottom up
+set low_top -1.6
+set tie_low -0.9
+set nmos_top 0.0
+set terminals {}
+load $::layout_cell
+set x 0.0
+foreach {name d g s w l} $nmos {
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 topc 0 botc 1 \
+        viasrc 100 viadrn 100 viagate 100 gate_to_polycont 0.45 doports 1]
+    lassign [extent $cell] bbox pins
+    load $::layout_cell
+    lassign $bbox bx0 by0 bx1 by1
+    set ox [expr {$x - $bx0}]
+    set oy [expr {-$by0}]
+    place $cell $name $ox $oy
+    set nmos_top [expr {max($nmos_top, $by1 - $by0)}]
+    foreach {terminal px py} $pins {
+        set net [set [string tolower $terminal]]
+        set channel [expr {$terminal eq "G" ? "low" : "middle"}]
+        if {$terminal ne "G"} {
+            rect m1 [expr {$ox + $px - 0.1}] [expr {$oy + $py}] [expr {$ox + $px + 0.1}] [expr {$oy + $py + 0.45}]
+        }
+        lappend terminals [list $net $channel m2 [expr {$ox + $px}] [expr {$oy + $py}]]
+    }
+    set x [expr {$x + $bx1 - $bx0 + $gap}]
+}
+set nmos_right [expr {$x - $gap}]
+
+set middle_bottom [expr {$nmos_top + 1.0}]
+set middle_top [expr {$middle_bottom + $pitch * ([llength $middle_nets] - 1)}]
+set pmos_bottom [expr {$middle_top + 1.4}]
+set pmos_top $pmos_bottom
+set x 0.0
+foreach {name d g s w l} $pmos {
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 topc 1 botc 0 \
+        viasrc 100 viadrn 100 viagate 100 gate_to_polycont 0.45 doports 1]
+    lassign [extent $cell] bbox pins
+    load $::layout_cell
+    lassign $bbox bx0 by0 bx1 by1
+    set ox [expr {$x - $bx0}]
+    set oy [expr {$pmos_bottom - $by0}]
+    place $cell $name $ox $oy
+    set pmos_top [expr {max($pmos_top, $pmos_bottom + $by1 - $by0)}]
+    foreach {terminal px py} $pins {
+        set net [set [string tolower $terminal]]
+        if {$terminal eq "G"} {
+            lappend terminals [list $net high m2 [expr {$ox + $px}] [expr {$oy + $py}]]
+        } else {
+            set tx [expr {$ox + $px}]
+            set ty [expr {$oy + $py}]
+            rect m1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] [expr {$ty - 0.45}]
+            rect m2 [expr {$tx - 0.12}] [expr {$ty + 0.1}] [expr {$tx + 0.12}] [expr {$ty - 0.6}]
+            rect m3 [expr {$tx - 0.12}] [expr {$ty + 0.1}] [expr {$tx + 0.12}] [expr {$ty - 0.6}]
+            square via2 $tx [expr {$ty - 0.3}] 0.1
+            square via3 $tx [expr {$ty - 0.3}] 0.1
+            lappend terminals [list $net middle m4 $tx [expr {$ty - 0.1}]]
+        }
+    }
+    set x [expr {$x + $bx1 - $bx0 + $gap}]
+}
+set pmos_right [expr {$x - $gap}]
+set tie_high [expr {$pmos_top + 0.5}]
+set high_bottom [expr {$tie_high + 1.2}]
+set high_top [expr {$high_bottom + $pitch * ([llength $high_nets] - 1)}]
+
+# Track y of each net in each channel
+set i 0
+foreach net $low_nets { set track(low,$net) [expr {$low_top - $pitch * $i}]; incr i }
+set i 0
+foreach net $middle_nets { set track(middle,$net) [expr {$middle_bottom + $pitch * $i}]; incr i }
+set i 0
+foreach net $high_nets { set track(high,$net) [expr {$high_bottom + $pitch * $i}]; incr i }
+
+# caps above the top channel, each with its top plate taken down at its left
+set x 1.0
+set cap_bottom [expr {$high_top + 2.0}]
+foreach {name top bottom size} $caps {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
+    load $::layout_cell
+    set half [expr {$size / 2.0 + 0.6}]
+    set cx [expr {$x + 3.0 + $half}]
+    set cy [expr {$cap_bottom + $half}]
+    place $cell $name $cx $cy
+    set tx [expr {$cx - $half - 1.2}]
+    rect m6 $tx [expr {$cy - 0.82}] $cx [expr {$cy + 0.82}]
+    square m6 $tx $cy 0.82
+    square via5 $tx $cy 0.31
+    square m4 $tx $cy 0.31
+    square via4 $tx $cy 0.1
+    lappend terminals [list $top high m4 $tx $cy]
+    set bx [expr {$cx + 0.8}]
+    rect m5 [expr {$bx - 0.4}] [expr {$cy - $half}] [expr {$bx + 0.4}] [expr {$cy - $half - 1.0}]
+    set by [expr {$cy - $half - 0.6}]
+    square m4 $bx $by 0.3
+    square via4 $bx $by 0.1
+    lappend terminals [list $bottom high m4 $bx $by]
+    set x [expr {$cx + $half}]
+}
+
+# vertical lines from each terminal to its track, and the tracks' extents
+foreach terminal $terminals {
+    lassign $terminal net channel layer tx ty
+    set ny $track($channel,$net)
+    set end [expr {$ny > $ty ? $ny + 0.15 : $ny - 0.15}]
+    rect $layer [expr {$tx - 0.12}] $ty [expr {$tx + 0.12}] $end
+    square [expr {$layer eq "m2" ? "via2" : "via3"}] $tx $ny 0.1
+    lappend reach($channel,$net) $tx
+}
+
+# Risers right of the rows join a net's tracks and take VSS and VIN to the ties
+set x_riser [expr {max($nmos_right, $pmos_right) + 1.5}]
+foreach net [lsort -unique [concat $low_nets $middle_nets $high_nets]] {
+    set levels {}
+    foreach channel {low middle high} {
+        if {[info exists track($channel,$net)]} { lappend levels $track($channel,$net) }
+    }
+    if {$net eq "VSS"} { lappend levels $tie_low }
+    if {$net eq "VIN"} { lappend levels $tie_high }
+    if {[llength $levels] > 1 || [lsearch $ports $net] >= 0} {
+        set riser($net) $x_riser
+        foreach channel {low middle high} {
+            if {[info exists track($channel,$net)]} { lappend reach($channel,$net) $x_riser }
+        }
+        rect m2 [expr {$x_riser - 0.12}] [expr {[tcl::mathfunc::min {*}$levels] - 0.35}] \
+            [expr {$x_riser + 0.12}] [expr {[tcl::mathfunc::max {*}$levels] + 0.35}]
+        foreach channel {low middle high} {
+            if {[info exists track($channel,$net)]} { square via2 $x_riser $track($channel,$net) 0.1 }
+        }
+        set x_riser [expr {$x_riser + 0.8}]
+    }
+}
+foreach key [array names reach] {
+    lassign [split $key ,] channel net
+    set ny $track($channel,$net)
+    rect m3 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.2}] [expr {$ny - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.2}] [expr {$ny + 0.15}]
+}
+
+# substrate tie under the NMOS and well tie over the PMOS, each on metal1 out to its riser
+rect psd -0.3 [expr {$tie_low - 0.25}] [expr {$nmos_right + 0.3}] [expr {$tie_low + 0.25}]
+rect psc -0.2 [expr {$tie_low - 0.15}] [expr {$nmos_right + 0.2}] [expr {$tie_low + 0.15}]
+rect m1 -0.25 [expr {$tie_low - 0.2}] [expr {$riser(VSS) + 0.2}] [expr {$tie_low + 0.2}]
+square via1 $riser(VSS) $tie_low 0.1
+rect nwell -0.6 [expr {$pmos_bottom - 0.3}] [expr {$pmos_right + 0.6}] [expr {$tie_high + 0.6}]
+rect nsd -0.3 [expr {$tie_high - 0.25}] [expr {$pmos_right + 0.3}] [expr {$tie_high + 0.25}]
+rect nsc -0.2 [expr {$tie_high - 0.15}] [expr {$pmos_right + 0.2}] [expr {$tie_high + 0.15}]
+rect m1 -0.25 [expr {$tie_high - 0.2}] [expr {$riser(VIN) + 0.2}] [expr {$tie_high + 0.2}]
+square via1 $riser(VIN) $tie_high 0.1
+
+# ports on their risers
+set index 1
+foreach net $ports {
+    set top_level -1e9
+    foreach channel {low middle high} {
+        if {[info exists track($channel,$net)]} { set top_level [expr {max($top_level, $track($channel,$net))}] }
+    }
+    box [um [expr {$riser($net) - 0.12}]] [um [expr {$top_level - 0.15}]] [um [expr {$riser($net) + 0.12}]] [um [expr {$top_level + 0.15}]]
+    label $net c m2
+    port make $index
+    incr index
+}
+
+select top cell
+puts "$::layout_cell bounding box [box values]"
+
+gds write $::layout_cell
+save $::layout_cell
+foreach cell [cellname list children $::layout_cell] {
+    load $cell
+    save $cell
+}
+quit -noprompt
