@@ -605,3 +605,27 @@ load-regulation bench's staircase before the wake. Both wakes then start
 from retention at every corner and dip by 8 to 39 mV. The steps and the
 loaded entry that fire the detector are still in the sequence and keep
 their own rows.
+
+Kit generator devices that fail the kit's deck
+----------------------------------------------
+Magic's sg13g2 device generator draws devices that the kit's KLayout deck
+refuses on their own: gate pads too close to each other and to the
+diffusion contacts (M1.b), metal pads under the minimum area (M1.d, M2.d),
+and no well tie (LU.a). In ldo_pass_unit we join the gates with one bar,
+leave out the gate vias, lengthen the metal1 on the small contacts and draw
+an n-tap strip. In ldo_droop and ldo_dynbias every MOS is generated with
+its gate contact moved out (gate_to_polycont 0.45), which clears M1.b on
+devices of 0.3 um width or less and at 0.13 um length. ldo_ea's script
+places its gate taps from the default position, so the same option broke its
+wiring, and its four narrowest devices still fail M1.b.
+
+Old layout outputs that stood in for new ones
+---------------------------------------------
+Magic paints over a .mag left in its folder, which once hid a short that the
+script had already fixed, so make layout now removes the old .mag, .gds and
+.ext files first. netgen exits 0 even when its script stops with an error,
+and a report from an earlier run then let make lvs pass. It now removes each
+cell's report and extracted netlist before the match and reads the report
+afterwards. netgen also read a size written in a comment of the schematic
+(at l=4u) as a second property, so the schematics are read from copies
+without their comments and without the estimated wire loads.

@@ -33,7 +33,7 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 904cf67, which ends `SIGNOFF OPEN` with both planted faults caught. Only pass segment 0 with its replica units is drawn so far (`make layout drc lvs`, DRC clean and LVS matched), no row uses it yet, and nothing is extracted. Where a row is not met, `signoff/pending` gives the reason. The simulator's absolute tolerances are set for nanoamp currents (abstol 1e-15, chgtol 1e-17), so every run of every bench and mismatch sample now finishes. Every bench that needs the enabled operating point (idle, loop, supply rejection and noise) takes it from a settling transient from EN, with every node set to its end and DC Newton alone, and each point is checked to be settled, regulating, READY and in the range asked for.
+All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 904cf67, which ends `SIGNOFF OPEN` with both planted faults caught. Four blocks are drawn so far and pass the kit's DRC and LVS (`make layout drc lvs`: pass segment 0 with its replica units, the bias, the droop detector and MD), and the EA is drawn with six DRC errors left. No row uses them yet, and nothing is extracted. Where a row is not met, `signoff/pending` gives the reason. The simulator's absolute tolerances are set for nanoamp currents (abstol 1e-15, chgtol 1e-17), so every run of every bench and mismatch sample now finishes. Every bench that needs the enabled operating point (idle, loop, supply rejection and noise) takes it from a settling transient from EN, with every node set to its end and DC Newton alone, and each point is checked to be settled, regulating, READY and in the range asked for.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` (everything but pass segments 1 to 9) and the top level `ldo` |
-| `layout/` | the Magic scripts that draw, extract and check the drawn cells (so far `ldo_pass_unit`), run by `make layout`, `make drc` and `make lvs` |
+| `layout/` | the Magic scripts that draw, extract and check the drawn cells, one a block, run by `make layout`, `make drc` and `make lvs` |
 | `benches/` | plain ngspice decks, one a bench, with their Python post scripts in `benches/post/`, `settled.py` for the benches that take their operating point from a settling run, and the crossings' configuration |
 | `measure/` | the measurement code: waveform reader, undershoot, overshoot, settling, phase margin from Tian's injections, and the checks of a settled operating point |
 | `model/` | the behavioural model written as its equations, its block simulations and fits, and its command bench |
