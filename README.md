@@ -82,7 +82,7 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs numpy and pytest into a venv under `build/`, then runs `make test`: the measurement and netlist tests, then `signoff run signoff/ldo.toml` over every corner, and prints `signoff/pending` (about 23 minutes on 8 cores) |
+| `bash .ci/run` | installs numpy and pytest into a venv under `build/`, then runs `make test`: the measurement and netlist tests, then `signoff run signoff/ldo.toml` over every corner, and prints `signoff/pending` (17 to 23 minutes on 8 cores) |
 | `make typ` | the whole regulator at the typical corner: start-up, load steps, .ac loop gain (Tian's double injection at G and VCTRL), .noise and the whole-regulator sequence |
 
 `make typ` and the other simulation targets exit non-zero while a row they run is missed. Other targets are `make corners RANGE=active` (or `RANGE=retention`), `make mc VIN=1.08` (the fixed-seed 30-sample mismatch set at ss, 0 C), `make pass-sweep` (the pass device's leakage and drive sweep), `make model` (the model's command bench at every corner and its tables at tt), `make datasheet` (the plots and tables of `doc/datasheet.rst`, from the whole run in `build/signoff/ldo` or another named by `RUN=`, and its own runs for the curves, the line transient, noise, supply rejection and the hot idle current), `make compare-md` (the load step at every corner without MD's boost and without the detector's pull, on the transistors and on the model, recorded in `doc/datasheet.rst`) and `make -k crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the locked corners, from `benches/crossings.toml`, outside CI, recorded in `doc/design.rst`).
