@@ -1,19 +1,10 @@
 # Two rows of devices face a channel of metal3 tracks, one a net. The lower row reaches its
 # tracks on metal2 and the upper row on metal4, so that the two never cross.
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set pitch 0.6
 set gap 0.8
-
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # Pads are 0.3 by 0.5 um for the minimum area of 0.144 um2
 proc stack {x y from to} {
@@ -33,18 +24,6 @@ proc drop {x y upper} {
     rect $line [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
     square [expr {$upper ? "v3" : "v2"}] $x $y 0.1
-}
-
-proc place {cell name x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
-proc pin {name index layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-    port make $index
 }
 
 # Gate contact, both diffusion contacts and the outline of a generated device
@@ -186,25 +165,4 @@ proc channel_nets {ports devices} {
         }
     }
     return $nets
-}
-
-proc finish {cell} {
-    select top cell
-    puts "$cell bounding box [box values]"
-
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    puts "Magic DRC errors: [drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        puts "Magic DRC $why: [llength $boxes]"
-    }
-
-    gds write $cell
-    save $cell
-    foreach child [cellname list children $cell] {
-        load $child
-        save $child
-    }
 }

@@ -1,21 +1,12 @@
 # A Magic Tcl script rather than Python, because the kit's device generators are Tcl procedures inside Magic.
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set pitch 1.2
 set xl -5.6
 set xr 5.6
 set rows 10
 set first_half_unit {1 2 3 4 0 5 6 7 8 9}
-
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # Metal pads go down before the cuts, so that the cuts keep their enclosure
 proc stack {x y from to} {
@@ -27,18 +18,6 @@ proc stack {x y from to} {
     for {set i [expr {$from - 1}]} {$i < $to - 1} {incr i} {
         square [lindex $cuts $i] $x $y 0.15
     }
-}
-
-proc place {cell name x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
-proc pin {name index layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $layer
-    port make $index
 }
 
 drc off
@@ -175,22 +154,5 @@ pin ADB 5 m2 [expr {$xr + 2.1}] $bottom [expr {$xr + 2.5}] $top_rows
 box [um [expr {$xl - 1.4}]] -7.05um [um [expr {$xl - 1.0}]] -6.85um
 label VSS c m1
 
-select top cell
-puts "ldo_pass_unit bounding box [box values]"
-
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "Magic DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "Magic DRC $why: [llength $boxes]"
-}
-
-gds write ldo_pass_unit
-save ldo_pass_unit
-foreach cell [list $pass $half] {
-    load $cell
-    save $cell
-}
+finish ldo_pass_unit
 quit -noprompt

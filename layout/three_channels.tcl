@@ -4,22 +4,7 @@
 set pitch 0.7
 set gap 0.8
 
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place {cell name x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc extent {cell} {
     load $cell
