@@ -70,14 +70,14 @@ compare-md:
 	$(PYTHON) scripts/compare_md.py
 	$(PYTHON) -m model.compare build/model
 
-# Drawn cells, each with the schematic files it is matched against, subcells first. ldo_ea is drawn
-# but stays out of CELLS until the kit's deck passes it (signoff/pending, drc).
-CELLS := ldo_pass_unit ldo_bias ldo_droop ldo_dynbias
+# Drawn cells, each with the schematic files it is matched against, subcells first
+CELLS := ldo_pass_unit ldo_bias ldo_droop ldo_dynbias ldo_ea ldo_fvf
 schematics_ldo_pass_unit := ldo_replica.spice ldo_pass_unit.spice
 schematics_ldo_bias := ldo_bias.spice
 schematics_ldo_droop := ldo_droop.spice
 schematics_ldo_dynbias := ldo_dynbias.spice
 schematics_ldo_ea := ldo_ea.spice
+schematics_ldo_fvf := ldo_fvf.spice
 
 # Old cells go first because Magic would paint over a .mag left from an earlier run
 layout:

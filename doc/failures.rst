@@ -615,9 +615,10 @@ and no well tie (LU.a). In ldo_pass_unit we join the gates with one bar,
 leave out the gate vias, lengthen the metal1 on the small contacts and draw
 an n-tap strip. In ldo_droop and ldo_dynbias every MOS is generated with
 its gate contact moved out (gate_to_polycont 0.45), which clears M1.b on
-devices of 0.3 um width or less and at 0.13 um length. ldo_ea's script
-places its gate taps from the default position, so the same option broke its
-wiring, and its four narrowest devices still fail M1.b.
+devices of 0.3 um width or less and at 0.13 um length. In ldo_ea the same
+option at 0.45 um broke the wiring of its gate taps, so its devices narrower
+than 0.3 um now move the contact by 0.3 um, where the tap still lands on it,
+and the kit's deck passes the cell.
 
 Old layout outputs that stood in for new ones
 ---------------------------------------------

@@ -50,9 +50,13 @@ proc row {cell side devices x edge} {
     set body ""
     foreach device $devices {
         lassign $device name type w l drain gate source well
+        # We move a narrow device's gate contact out, because the kit's cell leaves its metal1 0.12
+        # to 0.16 um from the diffusion contacts' (M1.b). Row and measure follow it through polycont.
+        set options {}
+        if {$w < 0.3} { set options {gate_to_polycont 0.3} }
         set generated [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 conn_gates 1 \
             topc [expr {$side eq "lower"}] botc [expr {$side eq "upper"}] \
-            viasrc 100 viadrn 100 viagate 0 doports 0]
+            viasrc 100 viadrn 100 viagate 0 doports 0 {*}$options]
         lassign [measure $generated] gate_y source_x drain_x contact_y g0 g1 x0 y0 x1 y1
         load $cell
 

@@ -33,7 +33,7 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 904cf67, which ends `SIGNOFF OPEN` with both planted faults caught. Four blocks are drawn so far and pass the kit's DRC and LVS (`make layout drc lvs`: pass segment 0 with its replica units, the bias, the droop detector and MD), and the EA is drawn with six DRC errors left. No row uses them yet, and nothing is extracted. Where a row is not met, `signoff/pending` gives the reason. The simulator's absolute tolerances are set for nanoamp currents (abstol 1e-15, chgtol 1e-17), so every run of every bench and mismatch sample now finishes. Every bench that needs the enabled operating point (idle, loop, supply rejection and noise) takes it from a settling transient from EN, with every node set to its end and DC Newton alone, and each point is checked to be settled, regulating, READY and in the range asked for.
+All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 904cf67, which ends `SIGNOFF OPEN` with both planted faults caught. Six blocks are drawn so far and pass the kit's DRC and LVS (`make layout drc lvs`: pass segment 0 with its replica units, the bias, the EA, the FVF with Cm, the droop detector and MD). The range block is not drawn and the core is not assembled, so no row uses the layout yet, and nothing is extracted. Where a row is not met, `signoff/pending` gives the reason. The simulator's absolute tolerances are set for nanoamp currents (abstol 1e-15, chgtol 1e-17), so every run of every bench and mismatch sample now finishes. Every bench that needs the enabled operating point (idle, loop, supply rejection and noise) takes it from a settling transient from EN, with every node set to its end and DC Newton alone, and each point is checked to be settled, regulating, READY and in the range asked for.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
