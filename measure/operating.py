@@ -21,6 +21,15 @@ def settled_state(t, vout, ready, retain):
             "ready": float(ready[-1]), "retain": float(retain[-1])}
 
 
+def check_inputs(where, runs, retention, vin):
+    if not vin > 0:
+        raise MeasureError(f"{where}VIN is {vin:.6g} V")
+    if retention not in (0, 1):
+        raise MeasureError(f"{where}the asked range is {retention!r}, not 0 or 1")
+    if not runs:
+        raise MeasureError(f"{where}no .ac run to check")
+
+
 def operating_point(point, settled, runs, retention, vin):
     """Refuse a point whose analyses did not linearise a settled, regulating state.
 
@@ -28,12 +37,7 @@ def operating_point(point, settled, runs, retention, vin):
     that its .ac runs linearised, each a dict of vout, ready and retain. retention is 1 where
     the retention range was asked and 0 for the active range.
     """
-    if not vin > 0:
-        raise MeasureError(f"point {point}: VIN is {vin:.6g} V")
-    if retention not in (0, 1):
-        raise MeasureError(f"point {point}: the asked range is {retention!r}, not 0 or 1")
-    if not runs:
-        raise MeasureError(f"point {point}: no .ac run to check")
+    check_inputs(f"point {point}: ", runs, retention, vin)
     asked = "retention" if retention else "active"
 
     if settled["drift"] > DRIFT_LIMIT:
@@ -68,12 +72,7 @@ def state_figures(settled, runs, retention, vin):
     Only an .ac whose operating point lies away from the settling run's end is refused, since
     then the figures would not be of the state that was checked.
     """
-    if not vin > 0:
-        raise MeasureError(f"VIN is {vin:.6g} V")
-    if retention not in (0, 1):
-        raise MeasureError(f"the asked range is {retention!r}, not 0 or 1")
-    if not runs:
-        raise MeasureError("no .ac run to check")
+    check_inputs("", runs, retention, vin)
     for k, run in enumerate(runs, start=1):
         if abs(run["vout"] - settled["vout"]) > SAME_POINT:
             raise MeasureError(
