@@ -24,6 +24,20 @@ load $::layout_cell
 box 0 0 0 0
 
 
+# One device of a row, its lower left corner at x and bottom, gate contact on the channel's side
+proc place_device {type name w l x bottom} {
+    set gate_below [expr {$type eq "nmos"}]
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 topc [expr {!$gate_below}] \
+        botc $gate_below viasrc 100 viadrn 100 viagate 100 gate_to_polycont 0.45 doports 1]
+    lassign [extent $cell] bbox pins
+    load $::layout_cell
+    lassign $bbox bx0 by0 bx1 by1
+    set ox [expr {$x - $bx0}]
+    set oy [expr {$bottom - $by0}]
+    place $cell $name $ox $oy
+    return [list $ox $oy [expr {$bx1 - $bx0}] [expr {$by1 - $by0}] $pins]
+}
+
 proc channel_nets {devices terminals} {
     set nets {}
     foreach {name d g s w l} $devices {
@@ -45,15 +59,8 @@ set terminals {}
 load $::layout_cell
 set x 0.0
 foreach {name d g s w l} $nmos {
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 topc 0 botc 1 \
-        viasrc 100 viadrn 100 viagate 100 gate_to_polycont 0.45 doports 1]
-    lassign [extent $cell] bbox pins
-    load $::layout_cell
-    lassign $bbox bx0 by0 bx1 by1
-    set ox [expr {$x - $bx0}]
-    set oy [expr {-$by0}]
-    place $cell $name $ox $oy
-    set nmos_top [expr {max($nmos_top, $by1 - $by0)}]
+    lassign [place_device nmos $name $w $l $x 0.0] ox oy width height pins
+    set nmos_top [expr {max($nmos_top, $height)}]
     foreach {terminal px py} $pins {
         set net [set [string tolower $terminal]]
         set channel [expr {$terminal eq "G" ? "low" : "middle"}]
@@ -62,7 +69,7 @@ foreach {name d g s w l} $nmos {
         }
         lappend terminals [list $net $channel m2 [expr {$ox + $px}] [expr {$oy + $py}]]
     }
-    set x [expr {$x + $bx1 - $bx0 + $gap}]
+    set x [expr {$x + $width + $gap}]
 }
 set nmos_right [expr {$x - $gap}]
 
@@ -72,15 +79,8 @@ set pmos_bottom [expr {$middle_top + 1.4}]
 set pmos_top $pmos_bottom
 set x 0.0
 foreach {name d g s w l} $pmos {
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 topc 1 botc 0 \
-        viasrc 100 viadrn 100 viagate 100 gate_to_polycont 0.45 doports 1]
-    lassign [extent $cell] bbox pins
-    load $::layout_cell
-    lassign $bbox bx0 by0 bx1 by1
-    set ox [expr {$x - $bx0}]
-    set oy [expr {$pmos_bottom - $by0}]
-    place $cell $name $ox $oy
-    set pmos_top [expr {max($pmos_top, $pmos_bottom + $by1 - $by0)}]
+    lassign [place_device pmos $name $w $l $x $pmos_bottom] ox oy width height pins
+    set pmos_top [expr {max($pmos_top, $pmos_bottom + $height)}]
     foreach {terminal px py} $pins {
         set net [set [string tolower $terminal]]
         if {$terminal eq "G"} {
@@ -96,7 +96,7 @@ foreach {name d g s w l} $pmos {
             lappend terminals [list $net middle m4 $tx [expr {$ty - 0.1}]]
         }
     }
-    set x [expr {$x + $bx1 - $bx0 + $gap}]
+    set x [expr {$x + $width + $gap}]
 }
 set pmos_right [expr {$x - $gap}]
 set tie_high [expr {$pmos_top + 0.5}]
