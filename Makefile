@@ -17,7 +17,7 @@ DRC_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # The venv that .ci/run makes, with numpy and pytest for the post scripts, comes first when present.
 export PATH := $(CURDIR)/build/ci/venv/bin:$(PATH)
 
-.PHONY: typ corners mc unit test pass-sweep model datasheet compare-md crossings crossings-ranges crossings-startup crossings-range layout drc lvs
+.PHONY: typ corners mc unit test pass-sweep model datasheet compare-md crossings crossings-ranges crossings-startup crossings-range layout drc lvs pex rules
 
 typ:
 	signoff sim $(CONFIG) startup step loop noise regulator -j $(JOBS) --corner tt
@@ -45,8 +45,9 @@ mc:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit
-	signoff run $(CONFIG)
+# signoff builds nothing, so the core is drawn and extracted first
+test: unit pex rules
+	status=0; signoff run signoff/ldo_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pass-sweep:
 	$(PYTHON) scripts/pass_sweep.py
@@ -71,13 +72,17 @@ compare-md:
 	$(PYTHON) -m model.compare build/model
 
 # Drawn cells, each with the schematic files it is matched against, subcells first
-CELLS := ldo_pass_unit ldo_bias ldo_droop ldo_dynbias ldo_ea ldo_fvf
+DRC_CELLS := ldo_core
+CELLS := ldo_pass_unit ldo_bias ldo_droop ldo_dynbias ldo_ea ldo_fvf ldo_range ldo_core
 schematics_ldo_pass_unit := ldo_replica.spice ldo_pass_unit.spice
 schematics_ldo_bias := ldo_bias.spice
 schematics_ldo_droop := ldo_droop.spice
 schematics_ldo_dynbias := ldo_dynbias.spice
 schematics_ldo_ea := ldo_ea.spice
 schematics_ldo_fvf := ldo_fvf.spice
+schematics_ldo_range := ldo_range.spice
+schematics_ldo_core := ldo_replica.spice ldo_pass_unit.spice ldo_bias.spice ldo_ea.spice ldo_fvf.spice \
+	ldo_dynbias.spice ldo_droop.spice ldo_range.spice ldo_core.spice
 
 # Old cells go first because Magic would paint over a .mag left from an earlier run
 layout:
@@ -85,12 +90,22 @@ layout:
 	rm -f $(LAYOUT_OUT)/*.mag $(LAYOUT_OUT)/*.gds $(LAYOUT_OUT)/*.ext
 	for cell in $(CELLS); do (cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/$$cell.tcl) || exit 1; done
 
-# Density is left to the finished macro. The deck takes its thread count from --density_thr.
+# The core holds every other cell. Density is left to the finished macro. The deck takes its thread count from --density_thr.
 drc: layout
-	for cell in $(CELLS); do \
+	for cell in $(DRC_CELLS); do \
 		$(DRC_PYTHON) $(DRC_DECK) --path=$(LAYOUT_OUT)/$$cell.gds --topcell=$$cell \
 			--run_dir=$(LAYOUT_OUT)/drc/$$cell --mp=1 --density_thr=1 --no_density || exit 1; \
 	done
+
+# Capacitance only, hierarchical, with the schematic's instance and net names
+pex: layout
+	rm -f $(LAYOUT_OUT)/ldo_core.pex_magic.spice $(LAYOUT_OUT)/ldo_core.extracted.spice
+	cd $(LAYOUT_OUT) && CELL=ldo_core $(MAGIC) $(CURDIR)/layout/pex.tcl
+	$(PYTHON) scripts/extracted_netlist.py $(LAYOUT_OUT)/ldo_core.pex_magic.spice $(LAYOUT_OUT)/ldo_core.extracted.spice
+
+# Our own measure of LU.b and the wide-metal spacing rules on the whole core
+rules: layout
+	$(DRC_PYTHON) scripts/layout_rules.py $(LAYOUT_OUT)/ldo_core.gds ldo_core
 
 # netgen exits 0 on a mismatch and on an error in its script, so the report is read, and an old one
 # is removed first so that it cannot stand in

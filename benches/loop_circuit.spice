@@ -1,28 +1,7 @@
 * farthing-rail regulator with the two loop probes and the domain's 50 pF of decoupling
 
-* ldo_core with the two probes in place
-.subckt loop_core VIN VSS VOUT VREF IBIAS EN RANGE GATE_SW GA GB CA CB
-XBIAS VIN VSS IBIAS ENA ENB NB PB VBC2 ldo_bias
-XEA VIN VSS VOUT VREF CA IBIAS NB ADB PB ENA ENB READY RB SU SUB ldo_ea
-XFVF VIN VSS VOUT CB GA GB F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB GOOD VREF ldo_fvf
-XDYN VIN VSS VOUT F GA NB ENA SU SUB ldo_dynbias
-XDROOP VIN VSS VOUT GA NB DROOP ldo_droop
-XRANGE VIN VSS VOUT EN RANGE READY GB GATE_SW ENA ENB DROOP GOOD ldo_range
-XPASS VIN VOUT GB GATE_SW ADB ldo_pass_unit
-CWG GB VSS 30f
-CWV VOUT VSS 60f
-CWI VIN VSS 60f
-CWF F VSS 5f
-CWVCTRL CB VSS 5f
-CWNB NB VSS 5f
-CWPB PB VSS 5f
-CWVBC2 VBC2 VSS 5f
-CWADB ADB VSS 5f
-CWENA ENA VSS 5f
-CWENB ENB VSS 5f
-CWDROOP DROOP VSS 5f
-CWGOOD GOOD VSS 5f
-.ends
+* ldo_core of the netlist in use, opened at G and VCTRL (benches/settled.py)
+.include loop_core.spice
 
 .subckt loop_top VIN VSS VOUT VREF IBIAS EN RANGE GA GB CA CB
 XCORE VIN VSS VOUT VREF IBIAS EN RANGE GATE_SW GA GB CA CB loop_core

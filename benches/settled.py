@@ -25,11 +25,65 @@ NODE = re.compile(r"\.ic\s+(v\(\S+\))\s*=\s*(\S+)")
 FIGURE = re.compile(r"\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
 
 
+# The loop is opened at G and at VCTRL between these block ports, as Tian's probes need: side A
+# drives (the FVF's output and the EA), side B is driven. Wiring of the core keeps to side B.
+LOOP_SIDES = {
+    ("ldo_fvf", "G"): "GA", ("ldo_fvf", "GM"): "GB", ("ldo_fvf", "VCTRL"): "CB",
+    ("ldo_ea", "VCTRL"): "CA", ("ldo_dynbias", "G"): "GA", ("ldo_droop", "G"): "GA",
+    ("ldo_range", "G"): "GB", ("ldo_pass_unit", "G"): "GB",
+}
+LOOP_WIRING = {"G": "GB", "VCTRL": "CB"}
+
+
+def declared_ports(netlist, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", netlist, re.M | re.I)
+    if not match:
+        raise SimulationError(f"the netlist has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def loop_core(netlist):
+    """The netlist's ldo_core, schematic or extracted, opened at G and VCTRL as loop_core."""
+    body = re.search(r"^\.subckt\s+ldo_core\s+(.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise SimulationError("the netlist has no subcircuit ldo_core")
+    lines = [f".subckt loop_core {body.group(1).strip()} GA GB CA CB"]
+    opened = set()
+    for line in body.group(2).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0] in "Xx":
+            cell = words[-1]
+            ports = declared_ports(netlist, cell)
+            nodes = words[1:-1]
+            if len(nodes) != len(ports):
+                raise SimulationError(f"{words[0]} wires {len(nodes)} of the {len(ports)} ports of {cell}")
+            for k, port in enumerate(ports):
+                side = LOOP_SIDES.get((cell.lower(), port.upper()))
+                if side:
+                    opened.add((cell.lower(), port.upper()))
+                    nodes[k] = side
+                else:
+                    nodes[k] = LOOP_WIRING.get(nodes[k].upper(), nodes[k])
+            words = [words[0], *nodes, cell]
+        else:
+            words = [words[0]] + [LOOP_WIRING.get(word.upper(), word) for word in words[1:3]] + words[3:]
+        lines.append(" ".join(words))
+    if opened != set(LOOP_SIDES):
+        missing = ", ".join(f"{cell}.{port}" for cell, port in sorted(set(LOOP_SIDES) - opened))
+        raise SimulationError(f"ldo_core has no {missing} to open the loop at")
+    return "\n".join(lines + [".ends"])
+
+
 def inlined(text, netlist):
     """A bench file with the bench files it includes written in, and the cells left to signoff's netlist."""
     lines = []
     for line in text.splitlines():
         words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1] == "loop_core.spice":
+            lines.append(loop_core(netlist))
+            continue
         if len(words) == 2 and words[0].lower() == ".include":
             path = (BENCHES / words[1]).resolve()
             if path.parent == ROOT / "ip":

@@ -28,14 +28,4 @@ XMOFFN2 OFFN ENB VSS VSS sg13_lv_nmos w=1u l=1u
 XMOFFP PB ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 XMOFFV VBC2 ENB OFFV VSS sg13_lv_nmos w=1u l=1u
 XMOFFV2 OFFV ENB VSS VSS sg13_lv_nmos w=1u l=1u
-
-* estimated wire load, 5 fF a local node
-CWPBX PBX VSS 5f
-CWPBN PBN VSS 5f
-CWVBS VBS VSS 5f
-CWVBS2 VBS2 VSS 5f
-CWOFFR OFFR VSS 5f
-CWOFFN OFFN VSS 5f
-CWOFFV OFFV VSS 5f
-
 .ends

@@ -17,19 +17,4 @@ XDYN VIN VSS VOUT F G NB ENA SU SUB ldo_dynbias
 XDROOP VIN VSS VOUT G NB DROOP ldo_droop
 XRANGE VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB DROOP GOOD ldo_range
 XPASS VIN VOUT G GATE_SW ADB ldo_pass_unit
-
-* estimated wire load
-CWG G VSS 30f
-CWV VOUT VSS 60f
-CWI VIN VSS 60f
-CWF F VSS 5f
-CWVCTRL VCTRL VSS 5f
-CWNB NB VSS 5f
-CWPB PB VSS 5f
-CWVBC2 VBC2 VSS 5f
-CWADB ADB VSS 5f
-CWENA ENA VSS 5f
-CWENB ENB VSS 5f
-CWDROOP DROOP VSS 5f
-CWGOOD GOOD VSS 5f
 .ends

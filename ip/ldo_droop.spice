@@ -31,11 +31,4 @@ XMDN DROOP D2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pull on G
 XMPULL G DROOP VSS VSS sg13_lv_nmos w=0.3u l=1u   ; about 35 uA
-
-* estimated wire load
-CWD1 D1 VSS 0.5f
-CWD2 D2 VSS 0.5f
-CWD2N D2N VSS 5f
-CWDR DROOP VSS 2f
-
 .ends

@@ -29,13 +29,4 @@ XMDRE DRN2 SU VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPRE VD SUB VDR VIN sg13_lv_pmos w=0.3u l=0.13u
 XMOFF VD ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 XMOFFR VDR ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u
-
-* estimated wire load, 5 fF a local node
-CWVDR VDR VSS 5f
-CWVRB VRB VSS 5f
-CWXD XD VSS 5f
-CWXDB XDB VSS 5f
-CWVDRS VDRS VSS 5f
-CWDRN2 DRN2 VSS 5f
-
 .ends

@@ -48,7 +48,6 @@ XMINN INN READY VOUT VSS sg13_lv_nmos w=0.3u l=0.13u
 XMINP INN RB VOUT VOUT sg13_lv_pmos w=0.3u l=0.13u
 XMPRN INN RB RS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPRP INN READY RS VIN sg13_lv_pmos w=0.3u l=0.13u
-CWINN INN VSS 5f
 
 * VE held at VREF while disabled
 XMPN VE ENB VREF VSS sg13_lv_nmos w=0.3u l=1u
@@ -57,22 +56,4 @@ XMPP VE ENA VREF VIN sg13_lv_pmos w=0.3u l=1u
 * VCTRL held low while disabled, so that the follower sets it at enable
 XMCOFF VCTRL ENB COFF VSS sg13_lv_nmos w=1u l=1u
 XMCOFF2 COFF ENB VSS VSS sg13_lv_nmos w=1u l=1u
-
-* estimated wire load, 5 fF a local node
-CWX1 X1 VSS 5f
-CWTAIL TAIL VSS 5f
-CWTAILN TAILN VSS 5f
-CWTN1 TN1 VSS 5f
-CWTN2 TN2 VSS 5f
-CWTN3 TN3 VSS 5f
-CWTA1 TA1 VSS 5f
-CWTAILB TAILB VSS 5f
-CWSNKN SNKN VSS 5f
-CWVCR VCR VSS 5f
-CWRSN RSN VSS 5f
-CWRSK RSK VSS 5f
-CWRS RS VSS 5f
-CWRSP RSP VSS 5f
-CWCOFF COFF VSS 5f
-
 .ends

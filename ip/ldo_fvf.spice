@@ -79,30 +79,6 @@ XMSUN2 SU READY VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMSBP SUB SU VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 XMSBN SUB SU VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* estimated wire load on the control nodes, READY, SU and SUB run to three blocks and RB to the EA
-CWRB RB VSS 20f
-CWRDY READY VSS 20f
-CWSU SU VSS 20f
-CWSUB SUB VSS 20f
-CWDET DET VSS 5f
 
 * 5 fF a local node
-CWPA PA VSS 5f
-CWXS XS VSS 5f
-CWPR PR VSS 5f
-CWPDS PDS VSS 5f
-CWPDN PDN VSS 5f
-CWST ST VSS 5f
-CWSTS STS VSS 5f
-CWSTN STN VSS 5f
-CWSP SP VSS 5f
-CWPDM PDM VSS 5f
-CWDETN DETN VSS 5f
-CWHOLDN HOLDN VSS 5f
-CWREADYP READYP VSS 5f
-CWSUP SUP VSS 5f
-CWGN1 GN1 VSS 5f
-CWGN2 GN2 VSS 5f
-CWGN3 GN3 VSS 5f
-
 .ends

@@ -112,45 +112,4 @@ XMjoin_p join join_bar VIN VIN sg13_lv_pmos w=1u l=0.25u
 * transmission gate
 XMswitch_n GATE_SW join G VSS sg13_lv_nmos w=3u l=0.13u  ; 17 MHz pole at mid-rail, 1.08 V, ss, 0 C
 XMswitch_p GATE_SW join_bar G VIN sg13_lv_pmos w=4u l=0.13u
-
-* estimated wire load, 5 fF a local node
-CWRANGE_BAR range_bar VSS 5f
-CWINPUT_TAIL input_tail VSS 5f
-CWSHIFT_ACTIVE shift_active VSS 5f
-CWSHIFT_RETAIN shift_retain VSS 5f
-CWSHIFT_TAIL shift_tail VSS 5f
-CWGOOD_BAR good_bar VSS 5f
-CWLOW_TOP low_top VSS 5f
-CWFORCED forced VSS 5f
-CWFORCED_BAR forced_bar VSS 5f
-CWFORCE_MID force_mid VSS 5f
-CWRETAIN_BAR retain_bar VSS 5f
-CWNAND_MID1 nand_mid1 VSS 5f
-CWNAND_MID2 nand_mid2 VSS 5f
-CWNAND_MID3 nand_mid3 VSS 5f
-CWRETAIN retain VSS 5f
-CWPULLUP1 pullup1 VSS 5f
-CWPULLUP2 pullup2 VSS 5f
-CWPULLUP3 pullup3 VSS 5f
-CWPULLUP4 pullup4 VSS 5f
-CWPULLUP5 pullup5 VSS 5f
-CWPULLUP6 pullup6 VSS 5f
-CWPULLUP7 pullup7 VSS 5f
-CWPULLUP8 pullup8 VSS 5f
-CWPULLUP9 pullup9 VSS 5f
-CWPULLUP10 pullup10 VSS 5f
-CWPULLUP11 pullup11 VSS 5f
-CWPULLUP_BOTTOM pullup_bottom VSS 5f
-CWLATCH latch VSS 5f
-CWLATCH_BAR latch_bar VSS 5f
-CWSETTLED settled VSS 5f
-CWPULL pull VSS 5f
-CWPULL_TOP pull_top VSS 5f
-CWPULL_BAR pull_bar VSS 5f
-CWSTOP_REF stop_ref VSS 5f
-CWPULL_MID pull_mid VSS 5f
-CWSETTLED_TOP settled_top VSS 5f
-CWJOIN_BAR join_bar VSS 5f
-CWJOIN join VSS 5f
-
 .ends

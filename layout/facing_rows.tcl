@@ -115,7 +115,8 @@ proc row {cell side devices x edge} {
         rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
         rect $contact [expr {$x0 + 0.05}] [expr {$y - 0.15}] [expr {$x1 - 0.05}] [expr {$y + 0.15}]
         if {$net ne "VSS"} {
-            rect nwell [expr {$x0 - 0.6}] [expr {$edge - 0.6}] [expr {$x1 + 0.6}] [expr {$y + 0.6}]
+            set outward [expr {$side eq "lower" ? -0.6 : 0.6}]
+            rect nwell [expr {$x0 - 0.6}] [expr {$edge - $outward}] [expr {$x1 + 0.6}] [expr {$y + $outward}]
         }
         set tx [expr {$side eq "lower" ? $x0 + 0.3 : $x1 - 0.3}]
         stack $tx $y 1 [expr {$side eq "lower" ? 2 : 4}]
@@ -156,6 +157,14 @@ proc channel {ports bottom} {
     foreach net $ports {
         lassign [dict get $tracks $net] x0 y x1
         pin $net [expr {[lsearch $ports $net] + 1}] m3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    }
+
+    # Inner nets are labelled too, so that an extracted netlist keeps the schematic's names.
+    foreach net $nets {
+        if {$net in $ports} continue
+        lassign [dict get $tracks $net] x0 y x1
+        box [um $x0] [um [expr {$y - 0.15}]] [um $x1] [um [expr {$y + 0.15}]]
+        label $net c m3
     }
     return $tracks
 }

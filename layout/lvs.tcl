@@ -1,19 +1,19 @@
 set cell $env(CELL)
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
-# Netgen is given copies without the estimated wire loads (CW...), which are no drawn devices.
-# Inline comments go too, because netgen reads a size in one (at l=4u) as a second property.
+# Netgen is given copies without inline comments, because it reads a size in one (at l=4u) as a
+# second property, and without includes, since every file is read in its own right.
 proc schematic_copy {file} {
     global out
     set in [open ip/$file]
     set text [read $in]
     close $in
-    if {![regexp -line -nocase {^CW|;} $text]} { return ip/$file }
+    if {![regexp -line -nocase {;|^\.include} $text]} { return ip/$file }
     set copy $out/[file rootname $file].lvs_source.spice
     set result [open $copy w]
     foreach line [split $text \n] {
         regsub {\s*;.*$} $line {} line
-        if {![regexp -nocase {^CW} $line]} { puts $result $line }
+        if {![regexp -nocase {^\.include} $line]} { puts $result $line }
     }
     close $result
     return $copy

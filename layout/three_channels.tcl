@@ -45,11 +45,23 @@ proc channel_nets {devices terminals} {
     }
     return $nets
 }
-set low_nets [lsort -unique [channel_nets $nmos g]]
-set middle_nets [lsort -unique [concat [channel_nets $nmos {d s}] [channel_nets $pmos {d s}]]]
+# Tracks and risers go in the cell's net_order where it gives one, then alphabetically, so that a
+# cell can keep a sensitive net away from the net it drives.
+proc ordered {nets} {
+    set nets [lsort -unique $nets]
+    if {![info exists ::net_order]} { return $nets }
+    set first {}
+    foreach net $::net_order {
+        if {$net in $nets} { lappend first $net }
+    }
+    return [concat $first [lmap net $nets { expr {$net in $first ? [continue] : $net} }]]
+}
+
+set low_nets [ordered [channel_nets $nmos g]]
+set middle_nets [ordered [concat [channel_nets $nmos {d s}] [channel_nets $pmos {d s}]]]
 set high_nets [channel_nets $pmos g]
 foreach {name top bottom size} $caps { lappend high_nets $top $bottom }
-set high_nets [lsort -unique $high_nets]
+set high_nets [ordered $high_nets]
 
 # rows and channels from the bottom up
 set low_top -1.6
@@ -149,7 +161,7 @@ foreach terminal $terminals {
 
 # Risers right of the rows join a net's tracks and take VSS and VIN to the ties
 set x_riser [expr {max($nmos_right, $pmos_right) + 1.5}]
-foreach net [lsort -unique [concat $low_nets $middle_nets $high_nets]] {
+foreach net [ordered [concat $low_nets $middle_nets $high_nets]] {
     set levels {}
     foreach channel {low middle high} {
         if {[info exists track($channel,$net)]} { lappend levels $track($channel,$net) }
@@ -198,6 +210,17 @@ foreach net $ports {
     label $net c m2
     port make $index
     incr index
+}
+
+# Inner nets are labelled too, so that an extracted netlist keeps the schematic's names.
+foreach key [array names track] {
+    lassign [split $key ,] channel net
+    if {$net in $ports || [info exists labelled($net)]} continue
+    set labelled($net) 1
+    set ny $track($key)
+    box [um [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.2}]] [um [expr {$ny - 0.15}]] \
+        [um [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.2}]] [um [expr {$ny + 0.15}]]
+    label $net c m3
 }
 
 select top cell

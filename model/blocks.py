@@ -6,7 +6,7 @@ import numpy as np
 
 from . import fit
 from .equations import thermal_voltage
-from .ngspice import SimulationError, instance, run
+from .ngspice import SimulationError, call, instance, run
 
 ROOT = Path(__file__).resolve().parents[1]
 VREF = 0.9
@@ -24,10 +24,9 @@ set wr_vecnames
 # fold's sweep stops at a point that does not converge.
 DC_OPTIONS = ".option abstol=1e-12\n"
 
-BIAS = """IBS 0 ibias 10n
-RBS ibias 0 10G
-XBIAS vin 0 ibias vin 0 nb pb vbc2 ldo_bias
-"""
+def bias(netlist_text):
+    return ("IBS 0 ibias 10n\nRBS ibias 0 10G\n" +
+            call(netlist_text, "XBIAS", "ldo_bias", "vin 0 ibias vin 0 nb pb vbc2") + "\n")
 
 
 def ids(path, kind):
@@ -68,6 +67,7 @@ def capacitors(corner, text):
 
 def pass_device(corner):
     """The ten pass segments on one gate: current against VSG and VSD, gate and output capacitance."""
+    netlist = corner.netlist.read_text()
     vdd = corner.vdd
     vsds = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45)
     segments = "\n".join(f"XS{k} vin 0 vout g ldo_pass_seg" for k in range(1, 10))
@@ -75,8 +75,8 @@ def pass_device(corner):
                      f"let ipass = i(vo)\nlet ireplica = i(va)\nwrdata pass_{k}.txt ipass ireplica\n"
                      for k, vsd in enumerate(vsds))
     deck = (corner.preamble("model block: pass device") + DC_OPTIONS +
-            f"VIN vin 0 {vdd}\nVG g 0 {vdd}\nVO vout 0 {VREF}\nVA adb 0 0.3\n"
-            "XP vin vout g g adb ldo_pass_unit\n" + segments + "\n" +
+            f"VIN vin 0 {vdd}\nVG g 0 {vdd}\nVO vout 0 {VREF}\nVA adb 0 0.3\n" +
+            call(netlist, "XP", "ldo_pass_unit", "vin vout g g adb") + "\n" + segments + "\n" +
             CONTROL + sweeps + ".endc\n.end\n")
     waves = run(corner, "pass", deck, [f"pass_{k}.txt" for k in range(len(vsds))])
 
@@ -98,8 +98,8 @@ def pass_device(corner):
     charge = (corner.preamble("model block: pass capacitances") +
               f"VIN vin 0 {vdd}\n"
               f"VG g 0 pwl(0 {vdd} 0.2u {vdd} 1.2u {vdd - 1.0:.4f} 1.4u {vdd - 1.0:.4f} 1.6u {vdd})\n"
-              f"VO vout 0 pwl(0 {VREF} 2u {VREF} 2.6u {VREF - 0.3})\nVA adb 0 0.3\n"
-              "XP vin vout g g adb ldo_pass_unit\n" + segments + "\n" + bench_load() + "\n" +
+              f"VO vout 0 pwl(0 {VREF} 2u {VREF} 2.6u {VREF - 0.3})\nVA adb 0 0.3\n" +
+              call(netlist, "XP", "ldo_pass_unit", "vin vout g g adb") + "\n" + segments + "\n" + bench_load() + "\n" +
               CONTROL + "tran 1n 2.6u 0 5n\nwrdata pass_charge.txt v(g) i(vg) v(vout) i(vo)\n.endc\n.end\n")
     (wave,) = run(corner, "pass_charge", charge, ["pass_charge.txt"])
     t = wave.scale
@@ -117,6 +117,7 @@ def pass_device(corner):
 
 def fold(corner, i_replica_low, i_replica_high):
     """The FVF's fold and G's load around MC1, with VOUT swept at the VCTRL that balances G."""
+    netlist = corner.netlist.read_text()
     vdd = corner.vdd
     mc1 = ids("xfvf.xmc1", "pmos")
     sink = (ids("xfvf.xmif", "nmos"), ids("xfvf.xmifa", "nmos"))
@@ -125,10 +126,10 @@ def fold(corner, i_replica_low, i_replica_high):
     saved = " ".join((mc1,) + sink + load + (pull_up,))
 
     def deck(title, vctrl, i_replica, sweep, output):
-        return (corner.preamble(f"model block: fold, {title}") + DC_OPTIONS + BIAS +
+        return (corner.preamble(f"model block: fold, {title}") + DC_OPTIONS + bias(netlist) +
                 f"VIN vin 0 {vdd}\nVREFS vref 0 {VREF}\nVRDY ready 0 {vdd}\n"
-                f"VO vout 0 {VREF}\nVC vctrl 0 {vctrl}\nVG g 0 {vdd - 0.35:.4f}\nIR 0 adb {i_replica:.6g}\n"
-                "XFVF vin 0 vout vctrl g g f adb ibias nb pb vbc2 vin 0 ready rb su sub det vref ldo_fvf\n" +
+                f"VO vout 0 {VREF}\nVC vctrl 0 {vctrl}\nVG g 0 {vdd - 0.35:.4f}\nIR 0 adb {i_replica:.6g}\n" +
+                call(netlist, "XFVF", "ldo_fvf", "vin 0 vout vctrl g g f adb ibias nb pb vbc2 vin 0 ready rb su sub det vref") + "\n" +
                 CONTROL + f"save {saved}\n{sweep}\n"
                 f"let mc1 = abs({mc1})\nlet sink = abs({sink[0]}) + abs({sink[1]})\n"
                 f"let gload = abs({load[0]}) + abs({load[1]})\nlet pullup = abs({pull_up})\n"
@@ -191,6 +192,10 @@ def renamed(netlist_text, subckt, name, new_name, nodes):
     fields = instance(netlist_text, subckt, name)
     wired = [field.upper() for field in fields[1:5]]
     expected = [old for old, _ in nodes]
+    # An extracted device may name its drain and source the other way round.
+    if wired != expected and [wired[2], wired[1], wired[0], wired[3]] == expected:
+        fields = [fields[0], fields[3], fields[2], fields[1]] + fields[4:]
+        wired = expected
     if wired != expected:
         raise SimulationError(f"{subckt}.{name} is wired {' '.join(fields[1:5])}, not {' '.join(expected)}")
     return " ".join([new_name] + [new for _, new in nodes] + fields[5:])
@@ -202,11 +207,11 @@ def dynamic_bias(corner, netlist_text):
     droop = 0.5
     md = ids("xdyn.xmd", "pmos")
     # a 20 mV step gives R x Cc at the bias point, then the large droop starts at 80 us
-    deck = (corner.preamble("model block: dynamic bias") + BIAS +
+    deck = (corner.preamble("model block: dynamic bias") + bias(netlist_text) +
             f"VIN vin 0 {vdd}\nVF f 0 0.4\nVG g 0 {vdd - 0.35:.4f}\n"
             f"VO vout 0 pwl(0 {VREF} 1u {VREF} 1.01u {VREF - SMALL_STEP} 81u {VREF - SMALL_STEP} "
-            f"81.2u {VREF - SMALL_STEP - droop} 83u {VREF - SMALL_STEP - droop})\n"
-            "XDYN vin 0 vout f g nb vin 0 vin ldo_dynbias\n" +
+            f"81.2u {VREF - SMALL_STEP - droop} 83u {VREF - SMALL_STEP - droop})\n" +
+            call(netlist_text, "XDYN", "ldo_dynbias", "vin 0 vout f g nb vin 0 vin") + "\n" +
             CONTROL + f"save v(vout) v(xdyn.vd) {md}\ntran 1n 83u 0 5n\n"
             f"let imd = abs({md})\nlet vgate = v(xdyn.vd) - {vdd}\n"
             "wrdata dynamic_bias.txt v(vout) vgate imd\n.endc\n.end\n")
@@ -252,7 +257,7 @@ def excess_path(corner, netlist_text):
     devices = "\n".join(renamed(netlist_text, subckt, name, name + "C", nodes) for subckt, name, nodes in copies)
     boost = ids("xmbstc", "pmos")
     cascode = ids("xmc2c", "nmos")
-    deck = (corner.preamble("model block: excess path of the dynamic bias") + BIAS + devices + "\n" +
+    deck = (corner.preamble("model block: excess path of the dynamic bias") + bias(netlist_text) + devices + "\n" +
             f"VIN vin 0 {vdd}\nVSUB xsub 0 0.4\nVGF gf 0 {gate_idle:.4f}\n"
             f"VG g 0 pwl(0 {gate_idle:.4f} 21u {gate_idle:.4f} 41u 0.1)\n"
             f"IX 0 xd pwl(0 0 1u 0 21u {top})\n" +
@@ -288,17 +293,18 @@ def detector(corner):
     The pulse starts once the stage's current passes its trip, and D1 then rides on the
     clamp, so the pulse ends only once the current has fallen nearly back to the load's.
     """
+    netlist = corner.netlist.read_text()
     vdd = corner.vdd
     stage = ids("xdr.xmcg", "nmos")
     pull = ids("xdr.xmpull", "nmos")
     g_high = vdd - 0.5
-    deck = (corner.preamble("model block: droop detector") + BIAS +
+    deck = (corner.preamble("model block: droop detector") + bias(netlist) +
             f"VIN vin 0 {vdd}\n"
             f"VG g 0 pwl(0 {g_high:.4f} 57u {g_high:.4f} 58u 0.15)\n"
             f"VO vout 0 pwl(0 {VREF} 2u {VREF} 2.15u {VREF - 0.3} 6u {VREF - 0.3} 16u {VREF} "
             f"30u {VREF} 30.06u {VREF - 0.3} 34u {VREF - 0.3} 44u {VREF} "
-            f"60u {VREF} 60.06u {VREF - 0.3} 64u {VREF - 0.3})\n"
-            "XDR vin 0 vout g nb droop ldo_droop\n" +
+            f"60u {VREF} 60.06u {VREF - 0.3} 64u {VREF - 0.3})\n" +
+            call(netlist, "XDR", "ldo_droop", "vin 0 vout g nb droop") + "\n" +
             CONTROL + f"save v(vout) v(xdr.s) v(droop) {stage} {pull}\ntran 0.1n 64u 0 1n\n"
             f"let istage = abs({stage})\nlet ipull = abs({pull})\n"
             "wrdata detector.txt v(vout) v(xdr.s) v(droop) istage ipull\n.endc\n.end\n")

@@ -55,6 +55,34 @@ def instance(netlist_text, subckt, name):
     raise SimulationError(f"subcircuit {subckt} has no instance {name}")
 
 
+def ports(netlist_text, subckt):
+    match = re.search(rf"^\.subckt\s+{subckt}\s+(.*)$", netlist_text, re.M | re.I)
+    if not match:
+        raise SimulationError(f"the netlist has no subcircuit {subckt}")
+    return match.group(1).split()
+
+
+def call(netlist_text, name, subckt, nodes):
+    """An instance line that wires a block by the names of its schematic's ports.
+
+    An extracted block also passes some inner nets up as ports. Those get nodes of their own,
+    named as ngspice names the schematic's inner nets (xdr.s), and the pass unit's substrate
+    VSS goes to ground.
+    """
+    schematic = ports((Path(__file__).parents[1] / "ip" / f"{subckt}.spice").read_text(), subckt)
+    nodes = nodes.split()
+    if len(nodes) != len(schematic):
+        raise SimulationError(f"{name}: {len(nodes)} nodes for the {len(schematic)} ports of {subckt}")
+    wired = {port.upper(): node for port, node in zip(schematic, nodes)}
+    declared = ports(netlist_text, subckt)
+    missing = set(wired) - {port.upper() for port in declared}
+    if missing:
+        raise SimulationError(f"{subckt} in the netlist lacks the ports {' '.join(sorted(missing))}")
+    connections = [wired.get(port.upper(), "0" if port.upper() == "VSS" else f"{name}.{port}")
+                   for port in declared]
+    return " ".join([name, *connections, subckt])
+
+
 def run(corner, name, deck, outputs, folder="blocks"):
     """Run one deck in a folder of the corner's and read the waveforms it writes."""
     folder = corner.folder / folder

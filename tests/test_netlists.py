@@ -155,7 +155,7 @@ op
     assert not empty, f"devices with zero junction area: {empty[:5]}"
 
 
-# The loop bench repeats ldo_core and ldo with the two breaks opened: G splits into GA (driven by the
+# The loop bench opens the netlist's ldo_core at G and VCTRL: G splits into GA (driven by the
 # fold) and GB (the pass gates), VCTRL into CA (driven by the EA) and CB (MC1's gate).
 PROBE_NETS = {"GA": "G", "GB": "G", "CA": "VCTRL", "CB": "VCTRL"}
 
@@ -165,11 +165,18 @@ def wiring(elements, rename=None):
     return sorted(" ".join(rename.get(word, word) for word in words) for words in elements)
 
 
-def test_loop_bench_repeats_the_core(subcircuits):
-    deck = subcircuits_of(ROOT / "benches" / "loop_circuit.spice", strict=False)
-    assert {"loop_core", "loop_top"} <= set(deck), "benches/loop_circuit.spice must define loop_core and loop_top"
+def opened_core(netlist_text, tmp_path):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import settled
+    path = tmp_path / "loop_core.spice"
+    path.write_text(settled.loop_core(netlist_text) + "\n")
+    return subcircuits_of(path)["loop_core"]
 
-    probed = deck["loop_core"]
+
+def test_loop_bench_opens_the_schematic_core(subcircuits, tmp_path):
+    text = "\n".join(path.read_text() for path in sorted(IP.glob("*.spice")))
+    probed = opened_core(text, tmp_path)
     used = {word for words in probed["elements"] for word in words}
     assert set(PROBE_NETS) <= used, f"probe nets {sorted(set(PROBE_NETS) - used)} are not wired in loop_core"
     assert set(PROBE_NETS) <= set(probed["ports"]), "loop_core must bring the probe nets out"
@@ -179,7 +186,55 @@ def test_loop_bench_repeats_the_core(subcircuits):
     assert copy == core, (
         f"loop_core differs from ldo_core: only in the core {sorted(set(core) - set(copy))}, "
         f"only in the loop deck {sorted(set(copy) - set(core))}")
+    fvf = next(words for words in probed["elements"] if words[0].upper() == "XFVF")
+    assert fvf[4:7] == ["CB", "GA", "GB"]
 
+    deck = subcircuits_of(ROOT / "benches" / "loop_circuit.spice", strict=False)
     top = wiring(subcircuits["ldo"]["elements"])
     copy_top = [line.replace(" GA GB CA CB loop_core", " ldo_core") for line in wiring(deck["loop_top"]["elements"])]
     assert sorted(copy_top) == top, "loop_top differs from ldo in more than the probe ports"
+
+
+# An extracted core names its blocks' ports in another order, passes inner nets up as ports and
+# puts the wiring's capacitance on the core's own nets.
+EXTRACTED = """
+.subckt ldo_fvf VCTRL X GM G
+.ends
+.subckt ldo_ea VCTRL Y
+.ends
+.subckt ldo_dynbias G
+.ends
+.subckt ldo_droop G
+.ends
+.subckt ldo_range G
+.ends
+.subckt ldo_pass_unit VOUT G
+.ends
+.subckt ldo_core VIN VSS VOUT
+xfvf VCTRL xfvf.X G G ldo_fvf
+xea VCTRL xea.Y ldo_ea
+xdyn G ldo_dynbias
+xdroop G ldo_droop
+xrange G ldo_range
+xpass VOUT G ldo_pass_unit
+C1 G VSS 30f
+C2 VCTRL G 2f
+.ends
+"""
+
+
+def test_loop_bench_opens_an_extracted_core(tmp_path):
+    probed = opened_core(EXTRACTED, tmp_path)
+    assert probed["ports"] == ["VIN", "VSS", "VOUT", "GA", "GB", "CA", "CB"]
+    assert wiring(probed["elements"]) == wiring([
+        "xfvf CB xfvf.X GB GA ldo_fvf".split(), "xea CA xea.Y ldo_ea".split(), "xdyn GA ldo_dynbias".split(),
+        "xdroop GA ldo_droop".split(), "xrange GB ldo_range".split(), "xpass VOUT GB ldo_pass_unit".split(),
+        "C1 GB VSS 30f".split(), "C2 CB GB 2f".split()])
+
+
+def test_loop_bench_refuses_a_core_it_cannot_open(tmp_path):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import settled
+    with pytest.raises(settled.SimulationError, match="ldo_range.G"):
+        settled.loop_core(EXTRACTED.replace("xrange G ldo_range\n", ""))
