@@ -17,7 +17,7 @@ DRC_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # The venv that .ci/run makes, with numpy and pytest for the post scripts, comes first when present.
 export PATH := $(CURDIR)/build/ci/venv/bin:$(PATH)
 
-.PHONY: typ corners mc unit test pass-sweep model datasheet compare-md crossings crossings-ranges crossings-startup crossings-range layout drc lvs pex rules
+.PHONY: typ corners mc unit test pass-sweep model datasheet compare-md crossings crossings-ranges crossings-startup crossings-range layout drc lvs pex rules plot
 
 typ:
 	signoff sim $(CONFIG) startup step loop noise regulator -j $(JOBS) --corner tt
@@ -88,7 +88,11 @@ schematics_ldo_core := ldo_replica.spice ldo_pass_unit.spice ldo_bias.spice ldo_
 layout:
 	mkdir -p $(LAYOUT_OUT)
 	rm -f $(LAYOUT_OUT)/*.mag $(LAYOUT_OUT)/*.gds $(LAYOUT_OUT)/*.ext
-	for cell in $(CELLS); do (cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/$$cell.tcl) || exit 1; done
+	for cell in $(CELLS); do \
+		(cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/$$cell.tcl > $$cell.magic.log 2>&1) && test -f $(LAYOUT_OUT)/$$cell.gds \
+			|| { tail -20 $(LAYOUT_OUT)/$$cell.magic.log; echo "layout: $$cell was not drawn"; exit 1; }; \
+		grep -E "bounding box|Magic DRC" $(LAYOUT_OUT)/$$cell.magic.log; \
+	done
 
 # The core holds every other cell. Density is left to the finished macro. The deck takes its thread count from --density_thr.
 drc: layout
@@ -97,11 +101,19 @@ drc: layout
 			--run_dir=$(LAYOUT_OUT)/drc/$$cell --mp=1 --density_thr=1 --no_density || exit 1; \
 	done
 
-# Capacitance only, hierarchical, with the schematic's instance and net names
+# Capacitance only, hierarchical, with the schematic's instance and net names. Couplings under
+# LUMP_FF go to ground at both nets, which moved the step bench's figures at tt by under 1 mV and
+# made it 12 % faster (doc/design.rst, Layout).
+LUMP_FF := 0.2
 pex: layout
 	rm -f $(LAYOUT_OUT)/ldo_core.pex_magic.spice $(LAYOUT_OUT)/ldo_core.extracted.spice
-	cd $(LAYOUT_OUT) && CELL=ldo_core $(MAGIC) $(CURDIR)/layout/pex.tcl
-	$(PYTHON) scripts/extracted_netlist.py $(LAYOUT_OUT)/ldo_core.pex_magic.spice $(LAYOUT_OUT)/ldo_core.extracted.spice
+	cd $(LAYOUT_OUT) && CELL=ldo_core $(MAGIC) $(CURDIR)/layout/pex.tcl > ldo_core.pex.log 2>&1
+	$(PYTHON) scripts/extracted_netlist.py --lump $(LUMP_FF) $(LAYOUT_OUT)/ldo_core.pex_magic.spice \
+		$(LAYOUT_OUT)/ldo_core.extracted.spice
+
+# The layout picture of the documents, committed with this generator
+plot: layout
+	$(DRC_PYTHON) scripts/layout_plot.py $(LAYOUT_OUT)/ldo_core.gds doc/layout_core.png
 
 # Our own measure of LU.b and the wide-metal spacing rules on the whole core
 rules: layout
@@ -112,7 +124,7 @@ rules: layout
 lvs: layout
 	$(foreach cell,$(CELLS),\
 		rm -f $(LAYOUT_OUT)/$(cell).lvs.report $(LAYOUT_OUT)/$(cell).lvs.spice && \
-		(cd $(LAYOUT_OUT) && CELL=$(cell) $(MAGIC) $(CURDIR)/layout/extract.tcl) && \
+		(cd $(LAYOUT_OUT) && CELL=$(cell) $(MAGIC) $(CURDIR)/layout/extract.tcl > $(cell).extract.log 2>&1) && \
 		CELL=$(cell) SCHEMATICS="$(schematics_$(cell))" LAYOUT_OUT=$(LAYOUT_OUT) netgen -batch source layout/lvs.tcl && \
 		grep -q "Final result: Circuits match uniquely" $(LAYOUT_OUT)/$(cell).lvs.report && \
 		! grep -q "Property errors" $(LAYOUT_OUT)/$(cell).lvs.report && ) true

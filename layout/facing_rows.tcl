@@ -65,7 +65,7 @@ proc row {cell side devices x edge} {
         if {$well ne $body} {
             if {$body ne ""} {
                 lappend groups [list $body $group_x $x]
-                set x [expr {$x + 4.0}]
+                set x [expr {$x + 5.0}]
             }
             set body $well
             set group_x $x

@@ -7,7 +7,9 @@ source [file join [file dirname [info script]] draw.tcl]
 set pitch 1.2
 set wide 2.0
 set gap 4.0
-set nets {VSS VIN VOUT VREF IBIAS EN RANGE GATE_SW G F VCTRL NB PB VBC2 ADB ENA ENB READY RB SU SUB DROOP GOOD}
+# SENSE is VOUT as the blocks sense it, joined to the pass unit's VOUT bus only at the pin, so
+# that no load current flows along it
+set nets {VSS VIN VOUT SENSE VREF IBIAS EN RANGE GATE_SW G F VCTRL NB PB VBC2 ADB ENA ENB READY RB SU SUB DROOP GOOD}
 set wide_nets {VSS VIN VOUT}
 set ports {VIN VSS VOUT VREF IBIAS EN RANGE GATE_SW}
 
@@ -113,6 +115,7 @@ foreach block $right {
     lassign $block instance cell orientation
     lassign $size($instance) x0 y0 x1 y1
     place_rotated $cell $instance $orientation [expr {$right_edge - $x0}] [expr {$y - $y0}]
+    set bottom_of($instance) $y
     set y [expr {$y + $y1 - $y0 + $gap}]
 }
 
@@ -122,6 +125,7 @@ foreach block $left {
     lassign $block instance cell orientation
     foreach name $block_ports($instance) {
         set net [expr {[dict exists $renamed $cell,$name] ? [dict get $renamed $cell,$name] : $name}]
+        if {$net eq "VOUT" && $cell ne "ldo_pass_unit"} { set net SENSE }
         lassign [label_box $instance $name] x0 y0 x1 y1
         set y [expr {($y0 + $y1) / 2}]
         set to [expr {$bus($net) + $half($net)}]
@@ -159,8 +163,23 @@ foreach block $right {
     lassign $block instance cell orientation
     foreach name $block_ports($instance) {
         set net [expr {[dict exists $renamed $cell,$name] ? [dict get $renamed $cell,$name] : $name}]
+        if {$net eq "VOUT" && $cell ne "ldo_pass_unit"} { set net SENSE }
         lassign [label_box $instance $name] x0 y0 x1 y1
         set y [expr {($y0 + $y1) / 2}]
+
+        # Cm's top plate sits at the far end of the FVF. A track back along the FVF's channel would
+        # load G with every track beside it, so it goes on TopMetal1 below the block instead.
+        if {$cell eq "ldo_fvf" && $name eq "GM"} {
+            set x [expr {($x0 + $x1) / 2}]
+            set low [expr {$bottom_of($instance) - 2.0}]
+            rect m6 [expr {$x - 0.9}] [expr {$low - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+            rect m6 [expr {$bus($net) - 0.9}] [expr {$low - 0.9}] $x [expr {$low + 0.9}]
+            square m5 $bus($net) $low 0.7
+            square via5 $bus($net) $low 0.5
+            square v4 $bus($net) $low 0.1
+            dict lappend reach $net [expr {$low - 0.7}] [expr {$low + 0.7}]
+            continue
+        }
         rect m3 [expr {$pad_right - 0.25}] [expr {$y - 0.15}] [expr {$x0 + 0.3}] [expr {$y + 0.15}]
         stack $pad_right $y 3 5
         rect m5 [expr {$bus($net) - $half($net)}] [expr {$y - 0.15}] [expr {$pad_right + 0.25}] [expr {$y + 0.15}]
@@ -175,8 +194,13 @@ foreach net $nets {
     set levels [dict get $reach $net]
     set bottom($net) [expr {[tcl::mathfunc::min {*}$levels] - 0.3}]
     set top($net) [expr {[tcl::mathfunc::max {*}$levels] + 0.3}]
+}
+set top(VOUT) [expr {max($top(VOUT), $top(SENSE)) + 1.0}]
+set top(SENSE) $top(VOUT)
+foreach net $nets {
     rect m4 [expr {$bus($net) - $half($net)}] $bottom($net) [expr {$bus($net) + $half($net)}] $top($net)
 }
+rect m4 $bus(VOUT) [expr {$top(VOUT) - 1.0}] $bus(SENSE) $top(VOUT)
 
 set index 1
 foreach net $ports {
@@ -186,7 +210,7 @@ foreach net $ports {
 }
 
 foreach net $nets {
-    if {$net in $ports} continue
+    if {$net in $ports || $net eq "SENSE"} continue
     box [um [expr {$bus($net) - $half($net)}]] [um [expr {$top($net) - 1.0}]] \
         [um [expr {$bus($net) + $half($net)}]] [um $top($net)]
     label $net c m4

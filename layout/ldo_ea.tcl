@@ -6,8 +6,12 @@ box 0 0 0 0
 set terminals {}
 set ports {VIN VSS VOUT VREF VCTRL IBIAS NB NA PB ENA ENB READY RB SU SUB}
 
-# Input pair and mirror load in halves, in the order A B B A between shorted dummies
+# VCTRL's sink opens the lower row, beside the core's buses. The input pair and mirror load follow
+# in halves, in the order A B B A between shorted dummies.
 set lower {
+    {xmsnkc nmos 1 1 VCTRL IBIAS SNKN VSS}
+    {xmsnk nmos 0.25 4 SNKN NB VSS VSS}
+    {xmsnka nmos 0.3 2 VCTRL NA VSS VSS}
     {xdn1 nmos 1 2 VSS VSS VSS VSS}
     {xm1a nmos 1 2 X1 VREF TAIL VSS}
     {xm2a nmos 1 2 VE INN TAIL VSS}
@@ -23,9 +27,6 @@ set lower {
     {xmtb nmos 2.5 4 TAILB NB VSS VSS}
     {xmta nmos 0.15 7.5 TAIL NA TA1 VSS}
     {xmta2 nmos 0.15 7.5 TA1 NA VSS VSS}
-    {xmsnkc nmos 1 1 VCTRL IBIAS SNKN VSS}
-    {xmsnk nmos 0.25 4 SNKN NB VSS VSS}
-    {xmsnka nmos 0.3 2 VCTRL NA VSS VSS}
     {xmpn nmos 0.3 1 VE ENB VREF VSS}
     {xminn nmos 0.3 0.13 INN READY VOUT VSS}
     {xmprn nmos 0.3 0.13 INN RB RS VSS}

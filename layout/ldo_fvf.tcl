@@ -8,6 +8,8 @@ set ports {VIN VSS VOUT VCTRL G GM F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SU
 
 set lower {
     {xmc2 nmos 10 0.3 G VBC2 F VSS}
+    {xmpd nmos 1 1 G SU PDS VSS}
+    {xmpd2 nmos 1 1 PDS SU PDN VSS}
     {xmif nmos 1.3 4 F NB VSS VSS}
     {xmifa nmos 0.8 2 F ADB VSS VSS}
     {xmadb nmos 4 2 ADB ADB VSS VSS}
@@ -16,8 +18,6 @@ set lower {
     {xmsrn nmos 1.5 4 XS NB VSS VSS}
     {xmxs nmos 1 4 XS XS VSS VSS}
     {xmxs2 nmos 1 4 PR XS VSS VSS}
-    {xmpd nmos 1 1 G SU PDS VSS}
-    {xmpd2 nmos 1 1 PDS SU PDN VSS}
     {xmstr nmos 1 1 SP VREF ST VSS}
     {xmstv nmos 8 1 VIN VOUT ST VSS}
     {xmsts nmos 1 1 ST SU STS VSS}
@@ -37,19 +37,19 @@ set lower {
     {xmsbn nmos 0.3 0.13 SUB SU VSS VSS}
 }
 
-# The start-up detector and the release copy beside MC1, in one well on VOUT
+# MC1, the release copy and the start-up detector open the upper row in one well on VOUT, and G's
+# loads follow, so that G, F and VCTRL keep short tracks at the end that meets the core's buses
 set upper {
-    {xmgn1 nmos 0.15 10 DET NB GN1 VSS}
-    {xmgn2 nmos 0.15 10 GN1 NB GN2 VSS}
-    {xmgn3 nmos 0.15 10 GN2 NB GN3 VSS}
-    {xmgn4 nmos 0.15 10 GN3 NB VSS VSS}
+    {xmc1 pmos 10 1 F VCTRL VOUT VOUT}
+    {xmsr pmos 10 1 XS VCTRL VOUT VOUT}
+    {xms pmos 20 1 DET VCTRL VOUT VOUT}
     {xmgl pmos 2 4 G PB VIN VIN}
     {xmgla pmos 1 2 G PA VIN VIN}
+    {xmpu pmos 10 1 G PR VIN VIN}
     {xmpa pmos 2 2 PA PA VIN VIN}
     {xmpax pmos 0.3 0.13 PA ENA VIN VIN}
     {xmprf pmos 1 4 PR PB VIN VIN}
     {xmpr pmos 1 1 PR PR VIN VIN}
-    {xmpu pmos 10 1 G PR VIN VIN}
     {xmstp pmos 2 1 SP SP VIN VIN}
     {xmstm pmos 2 1 PDM SP VIN VIN}
     {xmrst pmos 0.3 0.13 RB ENA VIN VIN}
@@ -59,9 +59,10 @@ set upper {
     {xmsup1 pmos 0.6 0.13 SUP ENB VIN VIN}
     {xmsup2 pmos 0.6 0.13 SU READY SUP VIN}
     {xmsbp pmos 0.3 0.13 SUB SU VIN VIN}
-    {xmsr pmos 10 1 XS VCTRL VOUT VOUT}
-    {xmc1 pmos 10 1 F VCTRL VOUT VOUT}
-    {xms pmos 20 1 DET VCTRL VOUT VOUT}
+    {xmgn1 nmos 0.15 10 DET NB GN1 VSS}
+    {xmgn2 nmos 0.15 10 GN1 NB GN2 VSS}
+    {xmgn3 nmos 0.15 10 GN2 NB GN3 VSS}
+    {xmgn4 nmos 0.15 10 GN3 NB VSS VSS}
 }
 
 set nets [channel_nets $ports [concat $lower $upper]]
@@ -72,20 +73,21 @@ set right [expr {max($lower_end, $upper_end)}]
 
 # XMS stands 20 um tall, so the well on VOUT gets a second tie down its right side (LU.a)
 select cell xms
-set tie_y [expr {[lindex [select bbox] 3] + $gap}]
+lassign [select bbox] - - well_end tie_y
+set tie_y [expr {$tie_y + $gap}]
 select clear
-set tap_x [expr {$upper_end + 0.9}]
+set tap_x [expr {$well_end + 0.9}]
 set tap_y [expr {$channel_top + 0.4}]
-rect nwell [expr {$upper_end + 0.6}] [expr {$channel_top - 0.6}] [expr {$tap_x + 0.85}] [expr {$tie_y + 0.6}]
+rect nwell [expr {$well_end + 0.6}] [expr {$channel_top - 0.6}] [expr {$tap_x + 0.85}] [expr {$tie_y + 0.6}]
 rect nsd [expr {$tap_x - 0.25}] [expr {$tap_y - 0.1}] [expr {$tap_x + 0.25}] [expr {$tie_y + 0.25}]
 rect nsc [expr {$tap_x - 0.15}] $tap_y [expr {$tap_x + 0.15}] [expr {$tie_y + 0.15}]
 rect m1 [expr {$tap_x - 0.2}] [expr {$tap_y - 0.05}] [expr {$tap_x + 0.2}] [expr {$tie_y + 0.2}]
-rect m1 $upper_end [expr {$tie_y - 0.2}] [expr {$tap_x + 0.2}] [expr {$tie_y + 0.2}]
+rect m1 $well_end [expr {$tie_y - 0.2}] [expr {$tap_x + 0.2}] [expr {$tie_y + 0.2}]
 
 # Cm to the right, its bottom plate on VOUT and its top plate on GM
 set size 63
 set half [expr {$size / 2.0 + 0.6}]
-set cap_x [expr {max($right, $tap_x + 1) + 8 + $half}]
+set cap_x [expr {$right + 8 + $half}]
 set cap_left [expr {$cap_x - $half}]
 set gm_x [expr {$cap_left - 4}]
 

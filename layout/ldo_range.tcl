@@ -6,12 +6,14 @@ box 0 0 0 0
 set terminals {}
 set ports {VIN VSS VOUT EN RANGE READY G GATE_SW ENA ENB DROOP GOOD}
 
-# G and GATE_SW's devices open both rows, next to the core's buses, so that their tracks stay short.
+# G, GATE_SW and DROOP's devices open both rows, next to the core's buses, so that their tracks
+# stay short.
 # The first half of the pull-up stack closes the lower row, so that both rows are about as long.
 set lower {
     {xmswitch_n nmos 3 0.13 GATE_SW join G VSS}
     {xmjoin_n nmos 0.5 0.13 join join_bar VSS VSS}
     {xmjoin_bar_n nmos 0.3 0.13 join_bar latch VSS VSS}
+    {xmforce_droop nmos 0.5 0.13 forced_bar DROOP VSS VSS}
     {xmpull_sink nmos 0.3 1.5 pull_mid pull VSS VSS}
     {xmpull_park nmos 0.15 0.13 pull_mid pull_bar VSS VSS}
     {xmsettled_n nmos 0.3 0.13 settled pull_mid VSS VSS}
@@ -34,7 +36,6 @@ set lower {
     {xmforce_clear nmos 0.3 0.5 forced range_bar VSS VSS}
     {xmforce_ready nmos 0.3 0.5 force_mid READY VSS VSS}
     {xmforce_low nmos 0.3 0.5 forced_bar good_bar force_mid VSS}
-    {xmforce_droop nmos 0.5 0.13 forced_bar DROOP VSS VSS}
     {xmforced_bar_n nmos 0.15 0.5 forced_bar forced VSS VSS}
     {xmforced_n nmos 0.15 0.5 forced forced_bar VSS VSS}
     {xmlow_n nmos 0.15 1 good_bar GOOD VSS VSS}

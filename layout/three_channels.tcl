@@ -1,5 +1,6 @@
 # Devices in two rows with their terminals on vertical lines to one track a net in three channels,
-# gates below the NMOS and above the PMOS, drains and sources between the rows.
+# gates below the NMOS and above the PMOS, drains and sources between the rows, unless a device
+# is turned inward.
 
 set pitch 0.7
 set gap 0.8
@@ -24,9 +25,15 @@ load $::layout_cell
 box 0 0 0 0
 
 
+# Devices in the cell's gates_inward list turn their gate to the middle channel and their drain
+# and source to the outer one, so that a net on gates and drains alike stays in the middle.
+proc inward {name} {
+    return [expr {[info exists ::gates_inward] && $name in $::gates_inward}]
+}
+
 # One device of a row, its lower left corner at x and bottom, gate contact on the channel's side
 proc place_device {type name w l x bottom} {
-    set gate_below [expr {$type eq "nmos"}]
+    set gate_below [expr {($type eq "nmos") != [inward $name]}]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 topc [expr {!$gate_below}] \
         botc $gate_below viasrc 100 viadrn 100 viagate 100 gate_to_polycont 0.45 doports 1]
     lassign [extent $cell] bbox pins
@@ -38,28 +45,30 @@ proc place_device {type name w l x bottom} {
     return [list $ox $oy [expr {$bx1 - $bx0}] [expr {$by1 - $by0}] $pins]
 }
 
-proc channel_nets {devices terminals} {
+# The nets of a row that reach its outer channel (outer 1) or the middle channel (outer 0)
+proc channel_nets {devices outer} {
     set nets {}
     foreach {name d g s w l} $devices {
-        foreach t $terminals { lappend nets [set $t] }
+        if {([inward $name] == $outer)} { lappend nets $d $s } else { lappend nets $g }
     }
     return $nets
 }
+
 # Tracks and risers go in the cell's net_order where it gives one, then alphabetically, so that a
-# cell can keep a sensitive net away from the net it drives.
+# cell can keep a sensitive net away from the net it drives. A - in net_order leaves a slot empty.
 proc ordered {nets} {
     set nets [lsort -unique $nets]
     if {![info exists ::net_order]} { return $nets }
     set first {}
     foreach net $::net_order {
-        if {$net in $nets} { lappend first $net }
+        if {$net in $nets || $net eq "-"} { lappend first $net }
     }
     return [concat $first [lmap net $nets { expr {$net in $first ? [continue] : $net} }]]
 }
 
-set low_nets [ordered [channel_nets $nmos g]]
-set middle_nets [ordered [concat [channel_nets $nmos {d s}] [channel_nets $pmos {d s}]]]
-set high_nets [channel_nets $pmos g]
+set low_nets [ordered [channel_nets $nmos 1]]
+set middle_nets [ordered [concat [channel_nets $nmos 0] [channel_nets $pmos 0]]]
+set high_nets [channel_nets $pmos 1]
 foreach {name top bottom size} $caps { lappend high_nets $top $bottom }
 set high_nets [ordered $high_nets]
 
@@ -73,11 +82,13 @@ set x 0.0
 foreach {name d g s w l} $nmos {
     lassign [place_device nmos $name $w $l $x 0.0] ox oy width height pins
     set nmos_top [expr {max($nmos_top, $height)}]
+    set turned [inward $name]
     foreach {terminal px py} $pins {
         set net [set [string tolower $terminal]]
-        set channel [expr {$terminal eq "G" ? "low" : "middle"}]
+        set channel [expr {($terminal eq "G") != $turned ? "low" : "middle"}]
         if {$terminal ne "G"} {
-            rect m1 [expr {$ox + $px - 0.1}] [expr {$oy + $py}] [expr {$ox + $px + 0.1}] [expr {$oy + $py + 0.45}]
+            set pad [expr {$turned ? -0.45 : 0.45}]
+            rect m1 [expr {$ox + $px - 0.1}] [expr {$oy + $py}] [expr {$ox + $px + 0.1}] [expr {$oy + $py + $pad}]
         }
         lappend terminals [list $net $channel m2 [expr {$ox + $px}] [expr {$oy + $py}]]
     }
@@ -93,9 +104,23 @@ set x 0.0
 foreach {name d g s w l} $pmos {
     lassign [place_device pmos $name $w $l $x $pmos_bottom] ox oy width height pins
     set pmos_top [expr {max($pmos_top, $pmos_bottom + $height)}]
+    set turned [inward $name]
     foreach {terminal px py} $pins {
         set net [set [string tolower $terminal]]
-        if {$terminal eq "G"} {
+        if {$turned && $terminal ne "G"} {
+            set tx [expr {$ox + $px}]
+            set ty [expr {$oy + $py}]
+            rect m1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] [expr {$ty + 0.45}]
+            lappend terminals [list $net high m2 $tx $ty]
+        } elseif {$turned} {
+            set tx [expr {$ox + $px}]
+            set ty [expr {$oy + $py}]
+            rect m2 [expr {$tx - 0.12}] [expr {$ty + 0.1}] [expr {$tx + 0.12}] [expr {$ty - 0.6}]
+            rect m3 [expr {$tx - 0.12}] [expr {$ty + 0.1}] [expr {$tx + 0.12}] [expr {$ty - 0.6}]
+            square via2 $tx [expr {$ty - 0.3}] 0.1
+            square via3 $tx [expr {$ty - 0.3}] 0.1
+            lappend terminals [list $net middle m4 $tx [expr {$ty - 0.1}]]
+        } elseif {$terminal eq "G"} {
             lappend terminals [list $net high m2 [expr {$ox + $px}] [expr {$oy + $py}]]
         } else {
             set tx [expr {$ox + $px}]
@@ -117,11 +142,20 @@ set high_top [expr {$high_bottom + $pitch * ([llength $high_nets] - 1)}]
 
 # Track y of each net in each channel
 set i 0
-foreach net $low_nets { set track(low,$net) [expr {$low_top - $pitch * $i}]; incr i }
+foreach net $low_nets {
+    if {$net ne "-"} { set track(low,$net) [expr {$low_top - $pitch * $i}] }
+    incr i
+}
 set i 0
-foreach net $middle_nets { set track(middle,$net) [expr {$middle_bottom + $pitch * $i}]; incr i }
+foreach net $middle_nets {
+    if {$net ne "-"} { set track(middle,$net) [expr {$middle_bottom + $pitch * $i}] }
+    incr i
+}
 set i 0
-foreach net $high_nets { set track(high,$net) [expr {$high_bottom + $pitch * $i}]; incr i }
+foreach net $high_nets {
+    if {$net ne "-"} { set track(high,$net) [expr {$high_bottom + $pitch * $i}] }
+    incr i
+}
 
 # caps above the top channel, each with its top plate taken down at its left
 set x 1.0
@@ -162,6 +196,10 @@ foreach terminal $terminals {
 # Risers right of the rows join a net's tracks and take VSS and VIN to the ties
 set x_riser [expr {max($nmos_right, $pmos_right) + 1.5}]
 foreach net [ordered [concat $low_nets $middle_nets $high_nets]] {
+    if {$net eq "-"} {
+        set x_riser [expr {$x_riser + 0.8}]
+        continue
+    }
     set levels {}
     foreach channel {low middle high} {
         if {[info exists track($channel,$net)]} { lappend levels $track($channel,$net) }

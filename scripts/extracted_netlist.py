@@ -85,8 +85,7 @@ def inline(instance, connections, cell):
             parameters = parameters + ["pre_layout=0"]
         out.append(" ".join([name, *terminals, words[model_at], *parameters]))
     for index, words in enumerate(w for w in cell["lines"] if w[0][0] in "Cc"):
-        if capacitance(words) > 0:
-            out.append(f"C{instance}_{index} {node(local(words[1]))} {node(local(words[2]))} {words[3]}")
+        out.append(f"C{instance}_{index} {node(local(words[1]))} {node(local(words[2]))} {words[3]}")
     return out
 
 
@@ -102,7 +101,28 @@ def capacitance(words):
     return float(match.group(1)) * scale[unit]
 
 
-def rewrite(cells, order, top):
+def capacitors(pairs, lump):
+    """One capacitor a pair of nets. A coupling below lump farads goes to ground at both of its
+    nets, which keeps the load of each and spares the simulator a pair of matrix entries."""
+    grounded = {}
+    coupled = {}
+    for (a, b), value in pairs.items():
+        if value <= 0:
+            continue
+        if "0" in (a, b):
+            net = b if a == "0" else a
+            grounded[net] = grounded.get(net, 0.0) + value
+        elif value < lump:
+            for net in (a, b):
+                grounded[net] = grounded.get(net, 0.0) + value
+        else:
+            coupled[(a, b)] = value
+    lines = [f"C{index} {a} {b} {value * 1e15:.5g}f" for index, ((a, b), value) in enumerate(sorted(coupled.items()))]
+    lines += [f"CG{index} {net} 0 {value * 1e15:.5g}f" for index, (net, value) in enumerate(sorted(grounded.items()))]
+    return lines
+
+
+def rewrite(cells, order, top, lump=0.0):
     if top not in cells:
         raise NetlistError(f"no subcircuit {top} in the extraction")
     out = []
@@ -111,24 +131,36 @@ def rewrite(cells, order, top):
             continue
         cell = cells[name]
         out.append(f".subckt {name} {' '.join(node(port) for port in cell['ports'])}")
-        for index, words in enumerate(cell["lines"]):
+        pairs = {}
+        for words in cell["lines"]:
             kind = words[0][0].upper()
             if kind == "X":
                 target = words[-1]
                 connections = [node(word) for word in words[1:-1]]
                 if DEVICE_CELL.match(target):
-                    out.extend(inline(instance_name(words[0]), words[1:-1], cells[target]))
+                    lines = inline(instance_name(words[0]), words[1:-1], cells[target])
+                    out.extend(line for line in lines if not line.startswith("C"))
+                    capacitor_lines = [line.split() for line in lines if line.startswith("C")]
                 elif target in cells:
                     out.append(" ".join([instance_name(words[0]), *connections, target]))
+                    continue
                 else:
                     raise NetlistError(f"{words[0]} in {name} calls unknown {target}")
             elif kind == "C":
-                if capacitance(words) > 0:
-                    out.append(f"C{index} {node(words[1])} {node(words[2])} {words[3]}")
+                capacitor_lines = [[words[0], node(words[1]), node(words[2]), words[3]]]
             else:
                 raise NetlistError(f"line not read in {name}: {' '.join(words)}")
+            for _, a, b, value in capacitor_lines:
+                if a != b:
+                    key = tuple(sorted((ground(a), ground(b))))
+                    pairs[key] = pairs.get(key, 0.0) + capacitance([_, a, b, value])
+        out.extend(capacitors(pairs, lump))
         out.append(".ends")
     return out
+
+
+def ground(net):
+    return "0" if net.upper() in ("VSS", "0", "GND") else net
 
 
 def main():
@@ -136,11 +168,13 @@ def main():
     parser.add_argument("extraction")
     parser.add_argument("output")
     parser.add_argument("--top", default="ldo_core")
+    parser.add_argument("--lump", type=float, default=0.0,
+                        help="couplings below this many fF go to ground at both nets")
     args = parser.parse_args()
     try:
         with open(args.extraction) as source:
             cells, order = subcircuits(logical_lines(source.read()))
-        lines = rewrite(cells, order, args.top)
+        lines = rewrite(cells, order, args.top, args.lump * 1e-15)
     except (OSError, NetlistError) as error:
         sys.exit(f"extracted_netlist: {error}")
     with open(args.output, "w") as result:
