@@ -27,9 +27,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) v(range) v(xdut.xcore.xrange.join) v(xdut.xcore.g) v(xdut.xcore.vctrl) v(xdut.xcore.xea.ve)
-* Steps are capped as in the recorded runs. The collapsed steps that first called for the
-* cap came from loose tolerances (doc/failures.rst), which the configuration now sets.
-tran 0.1u 1300u 0 100n
+* Steps are capped at 500 ns. On the regulator bench at tt, extracted, that moved its figures
+* by 0.3 mV or less against a 50 ns cap, in a third of the time (doc/design.rst).
+tran 0.1u 1300u 0 500n
 let range = v(range)
 let join = v(xdut.xcore.xrange.join)
 let g = v(xdut.xcore.g)

@@ -41,9 +41,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xcore.xea.ve) v(xdut.xcore.xea.tail) v(phase) v(asked) v(xdut.xcore.xrange.retain) i(vsense)
-* Steps are capped as in the recorded runs. The collapsed steps that first called for the
-* cap came from loose tolerances (doc/failures.rst), which the configuration now sets.
-tran 0.5u $&finish 0 100n
+* Steps are capped at 500 ns. On the regulator bench at tt, extracted, that moved its figures
+* by 0.3 mV or less against a 50 ns cap, in a third of the time (doc/design.rst).
+tran 0.5u $&finish 0 500n
 let ve = v(xdut.xcore.xea.ve)
 let tail = v(xdut.xcore.xea.tail)
 let phase = v(phase)

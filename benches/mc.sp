@@ -15,9 +15,9 @@ ILOAD load 0 pwl(0 0 450u 0 451u 5m)
 .control
 set num_threads=1
 save v(vout) i(vin) i(vsense) v(ibias_pin)
-* Steps are capped as in the recorded runs. The collapsed steps that first called for the
-* cap came from loose tolerances (doc/failures.rst), which the configuration now sets.
-tran 0.5u 560u 0 100n
+* Steps are capped at 500 ns. On the regulator bench at tt, extracted, that moved its figures
+* by 0.3 mV or less against a 50 ns cap, in a third of the time (doc/design.rst).
+tran 0.5u 560u 0 500n
 
 * ground current over the last 50 us before the ramp
 let ignd = -i(vin) + 10n - v(ibias_pin)/10G - i(vsense)

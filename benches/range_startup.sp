@@ -16,9 +16,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(en)
-* Steps are capped as in the recorded runs. The collapsed steps that first called for the
-* cap came from loose tolerances (doc/failures.rst), which the configuration now sets.
-tran 0.2u 1500u 0 100n
+* Steps are capped at 500 ns. On the regulator bench at tt, extracted, that moved its figures
+* by 0.3 mV or less against a 50 ns cap, in a third of the time (doc/design.rst).
+tran 0.2u 1500u 0 500n
 wrdata startup.txt v(vout) v(en)
 .endc
 .end

@@ -40,9 +40,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(phase) v(xdut.gate_sw) v(xdut.xcore.g)
-* Steps are capped as in the recorded runs. The collapsed steps that first called for the
-* cap came from loose tolerances (doc/failures.rst), which the configuration now sets.
-tran 0.1u 2970u 0 50n
+* Steps are capped at 500 ns. On the regulator bench at tt, extracted, that moved its figures
+* by 0.3 mV or less against a 50 ns cap, in a third of the time (doc/design.rst).
+tran 0.1u 2970u 0 500n
 let phase = v(phase)
 let gate_sw = v(xdut.gate_sw)
 let g = v(xdut.xcore.g)

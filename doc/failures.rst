@@ -630,3 +630,50 @@ cell's report and extracted netlist before the match and reads the report
 afterwards. netgen also read a size written in a comment of the schematic
 (at l=4u) as a second property, so the schematics are read from copies
 without their comments and without the estimated wire loads.
+
+Probes lost on the flat extraction
+----------------------------------
+The first extracted core came from signoff's own flat extraction, which
+renames inner nets (xrange/retain becomes xrange_retain) and numbers the
+devices. The benches' probes of v(xdut.xcore.xrange.retain) then named a
+node that no device touched, and a B source on it made the settling run's
+operating point singular at every corner. The device probes of MD and the
+detector's pull were void as well. We extract hierarchically instead
+(layout/pex.tcl) and write each generated device back under its schematic
+instance name, with the inner nets that Magic passes up as ports named by
+their schematic path (scripts/extracted_netlist.py). signoff takes that
+netlist through the cell's extracted key after matching it to the schematic.
+
+Droop detector slowed by its own wiring
+---------------------------------------
+On the first drawn core the retention undershoot at tt was 342 mV against
+122 mV on the schematic, and the detector fired 208 ns after the ramp
+started instead of 135 ns. D1, the common-gate stage's output, had tracks
+in all three channels of the three-channel style and a riser between them,
+14 fF in all and 7.4 fF of it to D2, its own inverted copy, which the second
+stage's gain multiplies. The schematic had estimated 0.5 fF. Adding 14 fF to
+D1 on the schematic alone took the undershoot to 179 mV. We put D1's five
+devices at the start of both rows, one above another, turned the gates of
+the second stage's inputs toward the middle channel, so that D1 is a single
+short track there, and left empty tracks beside it. D1 now extracts to
+3.1 fF, and the undershoot at tt is 153 mV (step bench, extracted).
+
+Cm's top plate routed back along the FVF
+----------------------------------------
+Cm sits at the far end of the FVF block, so its top plate GM came back to
+the core's G bus along a Metal3 track that ran the whole block beside the
+tracks of F and VCTRL. G carried 141 fF of wiring. GM now leaves the
+capacitor on TopMetal1 under the block, and the FVF's devices on G, F and
+VCTRL open their rows at the end that meets the buses. G is at 110 fF, F at
+34 fF and VCTRL at 62 fF (make pex).
+
+Planted MD fault no longer caught on the extracted core
+-------------------------------------------------------
+The fault that draws MD ten times too long was caught on the schematic by
+model_undershoot (38.8 % at ss_hot), through the model's lean on MD at the
+slow corners. The patch now changes the layout script too, and the model
+bench fits MD from the same faulted extraction that the transistors' step
+runs on, so the two agree within 8.5 % at every corner and the row stays
+met. The model's own active undershoot rises from 281 to 312 mV at tt, but
+no row that the fault names judges it. The fault stays listed as a miss in
+signoff/pending.

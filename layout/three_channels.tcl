@@ -193,8 +193,10 @@ foreach terminal $terminals {
     lappend reach($channel,$net) $tx
 }
 
-# Risers right of the rows join a net's tracks and take VSS and VIN to the ties
+# Risers right of the rows join a net's tracks and take VSS and VIN to the ties. The nets in the
+# cell's left_risers get theirs left of the rows instead, beside devices that open the rows.
 set x_riser [expr {max($nmos_right, $pmos_right) + 1.5}]
+set x_left -1.5
 foreach net [ordered [concat $low_nets $middle_nets $high_nets]] {
     if {$net eq "-"} {
         set x_riser [expr {$x_riser + 0.8}]
@@ -207,16 +209,22 @@ foreach net [ordered [concat $low_nets $middle_nets $high_nets]] {
     if {$net eq "VSS"} { lappend levels $tie_low }
     if {$net eq "VIN"} { lappend levels $tie_high }
     if {[llength $levels] > 1 || [lsearch $ports $net] >= 0} {
-        set riser($net) $x_riser
+        set left [expr {[info exists ::left_risers] && $net in $::left_risers}]
+        set rx [expr {$left ? $x_left : $x_riser}]
+        set riser($net) $rx
         foreach channel {low middle high} {
-            if {[info exists track($channel,$net)]} { lappend reach($channel,$net) $x_riser }
+            if {[info exists track($channel,$net)]} { lappend reach($channel,$net) $rx }
         }
-        rect m2 [expr {$x_riser - 0.12}] [expr {[tcl::mathfunc::min {*}$levels] - 0.35}] \
-            [expr {$x_riser + 0.12}] [expr {[tcl::mathfunc::max {*}$levels] + 0.35}]
+        rect m2 [expr {$rx - 0.12}] [expr {[tcl::mathfunc::min {*}$levels] - 0.35}] \
+            [expr {$rx + 0.12}] [expr {[tcl::mathfunc::max {*}$levels] + 0.35}]
         foreach channel {low middle high} {
-            if {[info exists track($channel,$net)]} { square via2 $x_riser $track($channel,$net) 0.1 }
+            if {[info exists track($channel,$net)]} { square via2 $rx $track($channel,$net) 0.1 }
         }
-        set x_riser [expr {$x_riser + 0.8}]
+        if {$left} {
+            set x_left [expr {$x_left - 0.8}]
+        } else {
+            set x_riser [expr {$x_riser + 0.8}]
+        }
     }
 }
 foreach key [array names reach] {

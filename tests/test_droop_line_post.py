@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import write
 
-TIME = np.linspace(0, 250e-6, 2501)
+TIME = np.linspace(0, 850e-6, 8501)
 
 
 def run_post(folder):
@@ -20,14 +20,14 @@ def run_post(folder):
 
 
 def write_run(folder, vout):
-    vin = np.interp(TIME, [0, 50e-6, 51e-6, 150e-6, 151e-6, 250e-6], [1.08, 1.08, 1.32, 1.32, 1.08, 1.08])
-    droop = np.where((TIME > 51e-6) & (TIME < 52e-6), 0.2, 1e-5)
+    vin = np.interp(TIME, [0, 650e-6, 651e-6, 750e-6, 751e-6, 850e-6], [1.08, 1.08, 1.32, 1.32, 1.08, 1.08])
+    droop = np.where((TIME > 651e-6) & (TIME < 652e-6), 0.2, 1e-5)
     write(folder / "droop_line.txt", "time", TIME,
           {"v(vout)": vout, "v(vin)": vin, "v(xdut.xcore.droop)": droop, "ipull": droop * 1e-5})
 
 
 def test_droop_line_figures(tmp_path):
-    vout = np.interp(TIME, [0, 51e-6, 60e-6, 151e-6, 170e-6, 250e-6], [0.9, 0.9, 1.05, 0.9, 0.8, 0.9])
+    vout = np.interp(TIME, [0, 651e-6, 660e-6, 751e-6, 770e-6, 850e-6], [0.9, 0.9, 1.05, 0.9, 0.8, 0.9])
     write_run(tmp_path, vout)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -40,7 +40,7 @@ def test_droop_line_figures(tmp_path):
 
 @pytest.mark.parametrize("vout, message", [
     (np.full(TIME.size, 0.5), "outside 0.9 V"),
-    (np.interp(TIME, [0, 40e-6, 50e-6, 250e-6], [0.9, 0.9, 0.91, 0.91]), "moves by 10 mV"),
+    (np.interp(TIME, [0, 600e-6, 650e-6, 850e-6], [0.9, 0.9, 0.91, 0.91]), "moves by 10 mV"),
 ])
 def test_droop_line_refuses_a_start_that_does_not_regulate(tmp_path, vout, message):
     write_run(tmp_path, vout)

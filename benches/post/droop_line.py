@@ -5,9 +5,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import operating, read, report
 
-# The first 40 us settle the start from the operating point, and VIN first steps at 50 us
-SETTLED = 40e-6
-FIRST_STEP = 50e-6
+# The regulator starts from EN, has settled by 600 us, and VIN first steps at 650 us
+SETTLED = 600e-6
+FIRST_STEP = 650e-6
 
 
 def figures():

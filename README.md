@@ -76,13 +76,13 @@ The crossings of the specification's ranges beyond the locked corners (`make -k 
 
 ## Using it
 
-The project needs `signoff` (the sign-off command installed on the machine, see `signoff help`), ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then a run ends `SIGNOFF OPEN` and prints what is still pending from `signoff/pending`.
+The project needs `signoff` (the sign-off command installed on the machine, see `signoff help`), ngspice 45, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with KLayout's module in `$PYTHON_EXE` for the kit's DRC deck, and Python 3 with numpy, pytest and klayout. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then a run ends `SIGNOFF OPEN` and prints what is still pending from `signoff/pending`.
 
 On a fresh machine, these two commands, in this order, do the set-up and run the work:
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs numpy and pytest into a venv under `build/`, then runs `make test`: the measurement and netlist tests, then `signoff run signoff/ldo.toml` over every corner, and prints `signoff/pending` (17 to 23 minutes on 8 cores) |
+| `bash .ci/run` | installs numpy, pytest and klayout into a venv under `build/`, then runs `make test`: the measurement, netlist and layout-rule tests, the drawn core built from its scripts and extracted (`make pex rules`), `signoff run signoff/ldo_core.toml` (DRC, LVS, extraction, the core's idle current at every corner and the planted layout fault) and `signoff run signoff/ldo.toml` over every corner on the extracted core, and prints `signoff/pending` |
 | `make typ` | the whole regulator at the typical corner: start-up, load steps, .ac loop gain (Tian's double injection at G and VCTRL), .noise and the whole-regulator sequence |
 
 `make typ` and the other simulation targets exit non-zero while a row they run is missed. Other targets are `make corners RANGE=active` (or `RANGE=retention`), `make mc VIN=1.08` (the fixed-seed 30-sample mismatch set at ss, 0 C), `make pass-sweep` (the pass device's leakage and drive sweep), `make model` (the model's command bench at every corner and its tables at tt), `make datasheet` (the plots and tables of `doc/datasheet.rst`, from the whole run in `build/signoff/ldo` or another named by `RUN=`, and its own runs for the curves, the line transient, noise, supply rejection and the hot idle current), `make compare-md` (the load step at every corner without MD's boost and without the detector's pull, on the transistors and on the model, recorded in `doc/datasheet.rst`) and `make -k crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the locked corners, from `benches/crossings.toml`, outside CI, recorded in `doc/design.rst`).
@@ -92,11 +92,11 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` (everything but pass segments 1 to 9) and the top level `ldo` |
-| `layout/` | the Magic scripts that draw, extract and check the drawn cells, one a block, run by `make layout`, `make drc` and `make lvs` |
+| `layout/` | the Magic scripts that draw the seven blocks, one a block, and assemble them into `ldo_core`, with the scripts that extract and match them, run by `make layout`, `make drc`, `make lvs` and `make pex` |
 | `benches/` | plain ngspice decks, one a bench, with their Python post scripts in `benches/post/`, `settled.py` for the benches that take their operating point from a settling run, and the crossings' configuration |
 | `measure/` | the measurement code: waveform reader, undershoot, overshoot, settling, phase margin from Tian's injections, and the checks of a settled operating point |
 | `model/` | the behavioural model written as its equations, its block simulations and fits, and its command bench |
-| `scripts/` | the datasheet generator, the comparison without MD, the pass-device sweep and the droop detector's unit bench at the crossings |
+| `scripts/` | the datasheet generator, the comparison without MD, the pass-device sweep, the droop detector's unit bench at the crossings, our own layout-rule script (LU.b and wide-metal spacing), the writer of the extracted netlist and the layout picture |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the model on cases with a known answer, netlist rules, and the planted faults |
 | `doc/` | the datasheet with its plots, design notes, the model, the design review table and the design failures met |
