@@ -655,8 +655,10 @@ stage's gain multiplies. The schematic had estimated 0.5 fF. Adding 14 fF to
 D1 on the schematic alone took the undershoot to 179 mV. We put D1's five
 devices at the start of both rows, one above another, turned the gates of
 the second stage's inputs toward the middle channel, so that D1 is a single
-short track there, and left empty tracks beside it. D1 now extracts to
-3.1 fF, and the undershoot at tt is 153 mV (step bench, extracted).
+short track there, and left empty tracks beside it. D2, D2B and the coupled
+node S then got risers left of the rows, beside the devices they join. D1
+extracts to 3.6 fF, D2 to 7.1 fF and D2B to 9.6 fF, and the undershoot at tt
+is 149.2 mV (the CI run on commit 616a1a6).
 
 Cm's top plate routed back along the FVF
 ----------------------------------------
@@ -667,13 +669,22 @@ capacitor on TopMetal1 under the block, and the FVF's devices on G, F and
 VCTRL open their rows at the end that meets the buses. G is at 110 fF, F at
 34 fF and VCTRL at 62 fF (make pex).
 
-Planted MD fault no longer caught on the extracted core
--------------------------------------------------------
+Planted MD fault that signoff cannot judge on the extracted core
+-----------------------------------------------------------------
 The fault that draws MD ten times too long was caught on the schematic by
-model_undershoot (38.8 % at ss_hot), through the model's lean on MD at the
-slow corners. The patch now changes the layout script too, and the model
-bench fits MD from the same faulted extraction that the transistors' step
-runs on, so the two agree within 8.5 % at every corner and the row stays
-met. The model's own active undershoot rises from 281 to 312 mV at tt, but
-no row that the fault names judges it. The fault stays listed as a miss in
-signoff/pending.
+model_undershoot (38.8 % at ss_hot). Its patch now changes the layout
+script as well, so that the extracted core carries it. On the extracted
+core the fault still moves the row, from 0.6 to 22.1 % at ss_hot and from
+22.8 to 32.0 % at ff_hot, but the row already fails at ff_hot without the
+fault, where the transistors' VOUT sags to its lowest at the end of the
+ramp. signoff then judges no catch, and the fault stands in signoff/pending
+until model_undershoot is met again.
+
+Supply-step bench from a false operating point
+----------------------------------------------
+The droop_line bench started from the enabled operating point that DC
+Newton found with hints. On the extracted core at ss_cold in the active
+range that point had VOUT at VIN, 1.08 V, and VOUT was still falling 40 us
+later, so the post refused the run. The bench now starts from EN, as the
+others do, lets the regulator settle for 650 us and then steps VIN, and the
+post still checks that VOUT has settled in the window before the first step.

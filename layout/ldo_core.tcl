@@ -58,6 +58,12 @@ proc place_rotated {cell name orientation x y} {
     identify $name
 }
 
+# The core's net on a block's port, the blocks' VOUT being SENSE
+proc core_net {cell name} {
+    set net [expr {[dict exists $::renamed $cell,$name] ? [dict get $::renamed $cell,$name] : $name}]
+    return [expr {$net eq "VOUT" && $cell ne "ldo_pass_unit" ? "SENSE" : $net}]
+}
+
 proc label_box {instance name} {
     findlabel $instance/$name
     return [box values]
@@ -124,8 +130,7 @@ set reach {}
 foreach block $left {
     lassign $block instance cell orientation
     foreach name $block_ports($instance) {
-        set net [expr {[dict exists $renamed $cell,$name] ? [dict get $renamed $cell,$name] : $name}]
-        if {$net eq "VOUT" && $cell ne "ldo_pass_unit"} { set net SENSE }
+        set net [core_net $cell $name]
         lassign [label_box $instance $name] x0 y0 x1 y1
         set y [expr {($y0 + $y1) / 2}]
         set to [expr {$bus($net) + $half($net)}]
@@ -162,8 +167,7 @@ foreach block $left {
 foreach block $right {
     lassign $block instance cell orientation
     foreach name $block_ports($instance) {
-        set net [expr {[dict exists $renamed $cell,$name] ? [dict get $renamed $cell,$name] : $name}]
-        if {$net eq "VOUT" && $cell ne "ldo_pass_unit"} { set net SENSE }
+        set net [core_net $cell $name]
         lassign [label_box $instance $name] x0 y0 x1 y1
         set y [expr {($y0 + $y1) / 2}]
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Layer numbers from the layer table of SG13G2_os_layout_rules.pdf (Rev. 0.4, chapter 2)
+# Layer numbers from the layer table of the kit's layout rules (Rev. 0.4, chapter 2)
 LAYERS = {
     "Activ": (1, 0),
     "Cont": (6, 0),

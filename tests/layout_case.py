@@ -4,6 +4,8 @@ from pathlib import Path
 
 TOP = "top"
 
+# Typed again from the kit's layer table rather than imported from scripts/layout_rules.py, so that
+# a wrong number there makes its cases fail
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),

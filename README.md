@@ -33,46 +33,47 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with the kit's models, junction areas and estimated wire loads), except the model's, which say so. They come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 904cf67, which ends `SIGNOFF OPEN` with both planted faults caught. Six blocks are drawn so far and pass the kit's DRC and LVS (`make layout drc lvs`: pass segment 0 with its replica units, the bias, the EA, the FVF with Cm, the droop detector and MD). The range block is not drawn and the core is not assembled, so no row uses the layout yet, and nothing is extracted. Where a row is not met, `signoff/pending` gives the reason. The simulator's absolute tolerances are set for nanoamp currents (abstol 1e-15, chgtol 1e-17), so every run of every bench and mismatch sample now finishes. Every bench that needs the enabled operating point (idle, loop, supply rejection and noise) takes it from a settling transient from EN, with every node set to its end and DC Newton alone, and each point is checked to be settled, regulating, READY and in the range asked for.
+The core is drawn (`make layout`, 297.6 by 193.1 um, 57,484 um2) and signed off by its own configuration, `signoff run signoff/ldo_core.toml`, which ends `SIGNOFF PASS`: the kit's DRC finds no error, LVS matches the schematic, the extraction holds, the regulator built on the extracted core draws 89 to 223 nA at idle over every corner (ff_hot at the top), and the planted layout fault is caught by our rule script. Every bench of `signoff/ldo.toml` then simulates that extracted core, with capacitance only and the schematic's names kept (`make pex`, doc/design.rst, Layout), and pass segments 1 to 9 as schematic with the wire load that segment 0 extracts to. signoff's report calls those figures schematic because segments 1 to 9 have no layout. The model's figures say so. All come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 616a1a6. Where a row is not met, `signoff/pending` gives the reason.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Quiescent current, 100 nA load (iq_idle) | at most 300 nA | 118.5 nA | tt, 1.32 V | met |
-| VOUT window, minimum to full load (vout_window) | at most 35 mV | 10.7 mV (3.7 to 10.7) | ff_hot, active | met |
-| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 245.7 mV | ff_hot | met |
-| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 130.8 mV (119.5 to 130.8) | ff_hot | met |
-| Loop phase margin (phase_margin) | at least 45 deg | 48.8 deg | ff_room, retention, minimum load | met |
-| Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.887 V over all 30 samples | ss_cold, sample 3 | met |
-| Start-up to 2% of the settled VOUT (startup) | at most 300 us | 200.9 us | ss_cold, minimum load | met |
-| Whole regulator, typical (function_typ) | at most 35 mV | 23.8 mV | tt | met |
-| Whole regulator, every corner (function) | at most 35 mV | 58.3 mV | ff_hot, a release phase | missed, pending |
-| Model against transistors, active undershoot (model_undershoot) | at most 20 % | 16.0 % (2.9 to 16.0), model 206.3 mV against 245.7 mV | ff_hot | met, model and schematic |
-| Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.30 dB | tt, 5 mA | missed, gates nothing |
-| Quiescent current, stretch (iq_stretch) | at most 150 nA | 118.5 nA | tt | met |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Quiescent current, 100 nA load (iq_idle) | at most 300 nA | 118.4 nA | tt, 1.32 V | extracted core | met |
+| VOUT window, minimum to full load (vout_window) | at most 35 mV | 10.5 mV (3.3 to 10.5) | ff_hot, active | extracted core | met |
+| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 250.8 mV | ff_hot | extracted core | met |
+| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 149.2 mV (142.0 to 149.2) | tt | extracted core | met |
+| Loop phase margin (phase_margin) | at least 45 deg | 48.1 deg | ff_hot, active | extracted core | met |
+| Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.888 V over all 30 samples | ss_cold, sample 15 | extracted core | met |
+| Start-up to 2% of the settled VOUT (startup) | at most 300 us | 321.9 us | ss_cold, minimum load | extracted core | missed, pending |
+| Whole regulator, typical (function_typ) | at most 35 mV | 23.2 mV | tt | extracted core | met |
+| Whole regulator, every corner (function) | at most 35 mV | 62.6 mV | ff_hot, a release phase | extracted core | missed, pending |
+| Model against transistors, active undershoot (model_undershoot) | at most 20 % | 22.8 %, model 193.7 mV against 250.8 mV | ff_hot | model and extracted core | missed, pending |
+| Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.43 dB | tt, 5 mA | extracted core | missed, gates nothing |
+| Quiescent current, stretch (iq_stretch) | at most 150 nA | 118.4 nA | tt | extracted core | met |
 
 Rows of our own, from the same run:
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| VOUT and state at the idle current's operating point (idle_vout, idle_state) | 0.865 to 0.935 V, READY and the range asked | 0.898 to 0.909 V, all four in state | met |
-| Droop detector firing, retention (droop_fire_retention) | at most 100 ns | 153.6 ns at ff_hot (131 to 154) | missed, pending |
-| Droop detector firing, active (droop_fire_active) | at most 40 ns | 55.8 ns at ss_hot (48 to 56) | missed, pending |
-| Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 4.4 uV | met |
-| Start-up at 5 mA with RANGE pulled up (range_startup) | at most 300 us | 218.4 us at ss_hot | met |
-| Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 45.0 ns at ss_cold | met |
-| Wake during a ramp to 5 mA, dip and settled error (wake_ramp_dip, wake_ramp_settled) | 300 mV, 35 mV | 134 mV at ff_hot, 10.4 mV at ss_hot | met |
-| Wake at a constant 500 uA, dip and settled error (wake_constant_dip, wake_constant_settled) | 150 mV, 35 mV | 40.1 mV at ss_hot, 8.4 mV at ff_hot | met |
-| Wakes at 500 uA in the regulator sequence (dip_wake, dip_wake_again) | at most 150 mV | 39.1 mV at ss_hot | met |
-| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 108.0 nA over all 30 samples | met |
-| The model's own active undershoot (model_undershoot_active) | at most 300 mV | 223.5 mV at tt (199.6 to 223.5), from the model | met |
+| VOUT and state at the idle current's operating point (idle_vout, idle_state) | 0.865 to 0.935 V, READY and the range asked | 0.899 to 0.909 V, all four in state | met |
+| Droop detector firing, retention (droop_fire_retention) | at most 100 ns | 172.4 ns at ss_hot (142 to 172) | missed, pending |
+| Droop detector firing, active (droop_fire_active) | at most 40 ns | 63.8 ns at ss_hot (54 to 64) | missed, pending |
+| Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 94 uV | met |
+| Start-up at 5 mA with RANGE pulled up (range_startup) | at most 300 us | 302.7 us at ss_hot | missed, pending |
+| Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 91.5 ns at ss_hot | met |
+| Wake during a ramp to 5 mA, dip and settled error (wake_ramp_dip, wake_ramp_settled) | 300 mV, 35 mV | 113.9 mV at ff_hot, 9.1 mV at ss_hot | met |
+| Wake at a constant 500 uA, dip and settled error (wake_constant_dip, wake_constant_settled) | 150 mV, 35 mV | 97.8 mV at ss_cold, 8.1 mV at ff_hot | met |
+| Wakes at 500 uA in the regulator sequence (dip_wake, dip_wake_again) | at most 150 mV | 97.4 mV at ss_cold | met |
+| Dip of a 500 uA load in retention, regulator sequence (dip_retention_load) | at most 150 mV | 151.5 mV at tt | missed, pending |
+| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 230.2 nA, ss_cold sample 18 | met |
+| The model's own active undershoot (model_undershoot_active) | at most 300 mV | 234.0 mV at tt (193.7 to 234.0), from the model | met |
 
-The regulator sequence's rows (every phase's dip and sag, the second step after a release) are listed in `signoff/ldo.toml`. Those met are the retention and active steps, the range entry, the 500 uA load in retention and both wakes at 500 uA (8 to 39 mV). Those not met stand in `signoff/pending` with their figures. The load-regulation bench holds each point until it has settled and prints each point's settling time, 443 us at the longest (ss_cold, retention, the first step).
+The regulator sequence's other rows are listed in `signoff/ldo.toml`, and those not met stand in `signoff/pending` with their figures. On the schematic, before the core was drawn, the start-up, range start-up, model agreement and 500 uA load rows were met. The extracted core's wiring slows the droop detector's first stages and the start-up's handover, and doc/design.rst (Layout) and doc/failures.rst say how far the layout has been changed for it. The core is nearly five times the architecture's area budget, which `signoff/pending` lists.
 
-A droop or a low VOUT holds the active range until RANGE is released. So a 500 uA step or a loaded retention entry leaves the regulator active, and the posts withhold the figures of a wake that starts in the active range rather than report a wake that did not happen. The regulator sequence and the wake bench therefore release RANGE after such an event, ask for retention again and reach 500 uA on a staircase, and every wake in them starts from retention at every corner. Output noise from .noise at the minimum load is 117 uVrms from 10 Hz to 100 kHz at tt (`signoff sim signoff/ldo.toml noise --corner tt`, schematic, from a settled operating point), a bench that no row uses, so the full run leaves it out.
+A droop or a low VOUT holds the active range until RANGE is released. So a 500 uA step or a loaded retention entry leaves the regulator active, and the posts withhold the figures of a wake that starts in the active range rather than report a wake that did not happen. The regulator sequence and the wake bench therefore release RANGE after such an event, ask for retention again and reach 500 uA on a staircase, and every wake in them starts from retention at every corner.
 
-The model (`doc/model.rst`) matches the transistors' active undershoot within 16 % at every corner. It still leans on MD late in the ramp at ss_cold and ss_hot, where the transistors do not (`make compare-md`, and model_shares in `signoff/pending`). The planted fault that draws MD ten times too long is caught by model_undershoot at ss_hot (38.8 %) through that gap, and the one that drives the detector's pull from its second stage by iq_idle (59.3 uA).
+The planted fault that drives the detector's pull from its second stage is caught by iq_idle on the extracted core. The one that draws MD ten times too long is no longer caught, because the model is now fitted from the same faulted extraction, and it stands in `signoff/pending`. The planted layout fault, substrate ties drawn with the n+ select, is caught by our rule script (LU.b).
 
-The crossings of the specification's ranges beyond the locked corners (`make -k crossings`, `doc/design.rst`) show two failures that no locked corner shows, listed in `signoff/pending`: at ff, 1.08 V and 70 C the regulator does not hold 5 mA, and at fs, 1.08 V and 70 C the active undershoot is 313 mV.
+The crossings of the specification's ranges beyond the locked corners (`make -k crossings`, `doc/design.rst`, schematic, before the core was drawn) show two failures that no locked corner shows, listed in `signoff/pending`: at ff, 1.08 V and 70 C the regulator does not hold 5 mA, and at fs, 1.08 V and 70 C the active undershoot is 313 mV. The datasheet (`doc/datasheet.rst`) still shows the schematic run of commit 904cf67.
 
 ## Using it
 
