@@ -18,8 +18,10 @@ step. A slow error amplifier trims the DC level. The design is described in
 
 Every figure in this datasheet comes from the schematic (hand-written
 netlists with the kit's models, junction areas and estimated wire loads),
-except those of the behavioural model, which say so. Nothing is drawn or
-extracted yet.
+except those of the behavioural model, which say so, and the drawn area.
+The core is now drawn, and the rows of ``signoff/ldo.toml`` run on its
+extraction (README, Results), but these tables and plots are not yet made
+again from it.
 
 Pins
 ----
@@ -768,12 +770,17 @@ window there.
 Layout and area
 ---------------
 
-The layout is not drawn yet. The drawn core will hold the control blocks,
-the droop detector, the dynamic-bias device with its capacitor, the
-compensation and error-amplifier capacitors, and pass segment 0 with the
-ten replica units in common centroid. Its plot and its drawn area will go
-here. The area budget is under 0.012 mm2 for the core and under 0.015 mm2
-for the macro.
+The drawn core holds the control blocks, the droop detector, the
+dynamic-bias device with its capacitor, the compensation and error-amplifier
+capacitors, and pass segment 0 with the ten replica units in common
+centroid. It is 297.6 by 193.1 um, 57,484 um2 (``ldo_core.area_um2`` of
+``signoff run signoff/ldo_core.toml`` in the CI run on commit 616a1a6),
+against a budget of 0.012 mm2 for the core and 0.015 mm2 for the macro.
+Pass segments 1 to 9 are not drawn. The blocks stand in two columns either
+side of a channel of buses (``doc/design.rst``, Layout).
+
+.. image:: layout_core.png
+   :width: 100%
 
 .. begin generated area
 

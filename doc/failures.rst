@@ -688,3 +688,16 @@ range that point had VOUT at VIN, 1.08 V, and VOUT was still falling 40 us
 later, so the post refused the run. The bench now starts from EN, as the
 others do, lets the regulator settle for 650 us and then steps VIN, and the
 post still checks that VOUT has settled in the window before the first step.
+
+Start-up slowed by the handover's wiring
+----------------------------------------
+On the drawn core the start-up at ss_cold and the minimum load took
+322 us against 201 us on the schematic, past the row's 300 us, and the
+start-up with RANGE pulled up took 303 us at ss_hot. The devices on READY,
+SU and SUB sat at the far ends of the FVF's, the EA's and the range block's
+rows, so their port tracks ran the length of each block to reach the core's
+buses and carried 130, 100 and 67 fF. READY is pulled up by a few nA. With
+those loads added to the schematic alone the start-up took 274 us (signoff
+sim startup at ss_cold, copies of the tree, not kept). The handover's logic
+now opens those rows, READY is at 94 fF, and the same start-up on the
+extracted core takes 269 us, the one with RANGE pulled up 299 us.

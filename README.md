@@ -33,7 +33,7 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-The core is drawn (`make layout`, 297.6 by 193.1 um, 57,484 um2) and signed off by its own configuration, `signoff run signoff/ldo_core.toml`, which ends `SIGNOFF PASS`: the kit's DRC finds no error, LVS matches the schematic, the extraction holds, the regulator built on the extracted core draws 89 to 223 nA at idle over every corner (ff_hot at the top), and the planted layout fault is caught by our rule script. Every bench of `signoff/ldo.toml` then simulates that extracted core, with capacitance only and the schematic's names kept (`make pex`, doc/design.rst, Layout), and pass segments 1 to 9 as schematic with the wire load that segment 0 extracts to. signoff's report calls those figures schematic because segments 1 to 9 have no layout. The model's figures say so. All come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 616a1a6. Where a row is not met, `signoff/pending` gives the reason.
+The core is drawn (`make layout`, 297.6 by 193.1 um, 57,484 um2) and signed off by its own configuration, `signoff run signoff/ldo_core.toml`, which ends `SIGNOFF PASS`: the kit's DRC finds no error, LVS matches the schematic, the extraction holds, the regulator built on the extracted core draws 89 to 223 nA at idle over every corner (ff_hot at the top), and the planted layout fault is caught by our rule script. Every bench of `signoff/ldo.toml` then simulates that extracted core, with capacitance only and the schematic's names kept (`make pex`, doc/design.rst, Layout), and pass segments 1 to 9 as schematic with the wire load that segment 0 extracts to. signoff's report says "on the schematic" for these rows, although each run's cells file holds the extracted core (its header reads "ldo_core, extracted by the project"), and segments 1 to 9 are the only schematic cells in it. The model's figures say so. All come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 616a1a6. Where a row is not met, `signoff/pending` gives the reason.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
