@@ -689,15 +689,20 @@ later, so the post refused the run. The bench now starts from EN, as the
 others do, lets the regulator settle for 650 us and then steps VIN, and the
 post still checks that VOUT has settled in the window before the first step.
 
-Start-up slowed by the handover's wiring
-----------------------------------------
-On the drawn core the start-up at ss_cold and the minimum load took
+Start-up slowed by the handover's wiring, first attempt
+-------------------------------------------------------
+On the drawn core the start-up at ss_cold and the minimum load takes
 322 us against 201 us on the schematic, past the row's 300 us, and the
-start-up with RANGE pulled up took 303 us at ss_hot. The devices on READY,
-SU and SUB sat at the far ends of the FVF's, the EA's and the range block's
-rows, so their port tracks ran the length of each block to reach the core's
-buses and carried 130, 100 and 67 fF. READY is pulled up by a few nA. With
+start-up with RANGE pulled up takes 303 us at ss_hot. The devices on READY,
+SU and SUB sit at the far ends of the FVF's, the EA's and the range block's
+rows, so their port tracks run the length of each block to reach the core's
+buses and carry 130, 100 and 67 fF. READY is pulled up by a few nA. With
 those loads added to the schematic alone the start-up took 274 us (signoff
-sim startup at ss_cold, copies of the tree, not kept). The handover's logic
-now opens those rows, READY is at 94 fF, and the same start-up on the
-extracted core takes 269 us, the one with RANGE pulled up 299 us.
+sim startup at ss_cold, copies of the tree, not kept). Moving the
+handover's logic to the start of those rows brought READY to 94 fF, and the
+two start-ups on the extracted core to 269 and 299 us. But with that layout
+the regulator sequence at ss_cold had not finished after 25 minutes, where
+it takes about 4 minutes otherwise, in the CI run on commit 5502220 and in a
+second run of the same bench. We did not find out why in this session and
+went back to the earlier placement, so both start-up rows stand in
+signoff/pending.

@@ -12,8 +12,6 @@ set lower {
     {xmsnkc nmos 1 1 VCTRL IBIAS SNKN VSS}
     {xmsnk nmos 0.25 4 SNKN NB VSS VSS}
     {xmsnka nmos 0.3 2 VCTRL NA VSS VSS}
-    {xminn nmos 0.3 0.13 INN READY VOUT VSS}
-    {xmprn nmos 0.3 0.13 INN RB RS VSS}
     {xdn1 nmos 1 2 VSS VSS VSS VSS}
     {xm1a nmos 1 2 X1 VREF TAIL VSS}
     {xm2a nmos 1 2 VE INN TAIL VSS}
@@ -30,6 +28,8 @@ set lower {
     {xmta nmos 0.15 7.5 TAIL NA TA1 VSS}
     {xmta2 nmos 0.15 7.5 TA1 NA VSS VSS}
     {xmpn nmos 0.3 1 VE ENB VREF VSS}
+    {xminn nmos 0.3 0.13 INN READY VOUT VSS}
+    {xmprn nmos 0.3 0.13 INN RB RS VSS}
 }
 set upper {
     {xmf nmos 4 8 VIN VE VCTRL VSS}

@@ -12,14 +12,6 @@ set lower {
     {xmpd2 nmos 1 1 PDS SU PDN VSS}
     {xmif nmos 1.3 4 F NB VSS VSS}
     {xmifa nmos 0.8 2 F ADB VSS VSS}
-    {xmsun1 nmos 0.3 0.13 SU ENB VSS VSS}
-    {xmsun2 nmos 0.3 0.13 SU READY VSS VSS}
-    {xmsbn nmos 0.3 0.13 SUB SU VSS VSS}
-    {xmrdn nmos 0.3 0.13 READY RB VSS VSS}
-    {xmhold nmos 0.3 0.13 RB READY HOLDN VSS}
-    {xmholde nmos 0.3 0.13 HOLDN ENA VSS VSS}
-    {xmset nmos 1 0.13 RB DET VSS VSS}
-    {xmdcl nmos 0.3 0.13 DET ENB VSS VSS}
     {xmadb nmos 4 2 ADB ADB VSS VSS}
     {xmpan nmos 0.4 2 PA ADB VSS VSS}
     {xmsra nmos 1.2 2 XS ADB VSS VSS}
@@ -35,6 +27,14 @@ set lower {
     {xmpdn nmos 3 4 PDN PDM VSS VSS}
     {xmse nmos 0.3 0.13 DET SU DETN VSS}
     {xmsn nmos 0.15 8 DETN NB VSS VSS}
+    {xmdcl nmos 0.3 0.13 DET ENB VSS VSS}
+    {xmset nmos 1 0.13 RB DET VSS VSS}
+    {xmhold nmos 0.3 0.13 RB READY HOLDN VSS}
+    {xmholde nmos 0.3 0.13 HOLDN ENA VSS VSS}
+    {xmrdn nmos 0.3 0.13 READY RB VSS VSS}
+    {xmsun1 nmos 0.3 0.13 SU ENB VSS VSS}
+    {xmsun2 nmos 0.3 0.13 SU READY VSS VSS}
+    {xmsbn nmos 0.3 0.13 SUB SU VSS VSS}
 }
 
 # MC1, the release copy and the start-up detector open the upper row in one well on VOUT, and G's
@@ -46,19 +46,19 @@ set upper {
     {xmgl pmos 2 4 G PB VIN VIN}
     {xmgla pmos 1 2 G PA VIN VIN}
     {xmpu pmos 10 1 G PR VIN VIN}
-    {xmsup1 pmos 0.6 0.13 SUP ENB VIN VIN}
-    {xmsup2 pmos 0.6 0.13 SU READY SUP VIN}
-    {xmsbp pmos 0.3 0.13 SUB SU VIN VIN}
-    {xmrdl pmos 4 4 READY PB READYP VIN}
-    {xmrdp pmos 0.3 0.13 READYP RB VIN VIN}
-    {xmkeep pmos 0.15 10 RB READY VIN VIN}
-    {xmrst pmos 0.3 0.13 RB ENA VIN VIN}
     {xmpa pmos 2 2 PA PA VIN VIN}
     {xmpax pmos 0.3 0.13 PA ENA VIN VIN}
     {xmprf pmos 1 4 PR PB VIN VIN}
     {xmpr pmos 1 1 PR PR VIN VIN}
     {xmstp pmos 2 1 SP SP VIN VIN}
     {xmstm pmos 2 1 PDM SP VIN VIN}
+    {xmrst pmos 0.3 0.13 RB ENA VIN VIN}
+    {xmkeep pmos 0.15 10 RB READY VIN VIN}
+    {xmrdp pmos 0.3 0.13 READYP RB VIN VIN}
+    {xmrdl pmos 4 4 READY PB READYP VIN}
+    {xmsup1 pmos 0.6 0.13 SUP ENB VIN VIN}
+    {xmsup2 pmos 0.6 0.13 SU READY SUP VIN}
+    {xmsbp pmos 0.3 0.13 SUB SU VIN VIN}
     {xmgn1 nmos 0.15 10 DET NB GN1 VSS}
     {xmgn2 nmos 0.15 10 GN1 NB GN2 VSS}
     {xmgn3 nmos 0.15 10 GN2 NB GN3 VSS}

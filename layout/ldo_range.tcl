@@ -14,12 +14,6 @@ set lower {
     {xmjoin_n nmos 0.5 0.13 join join_bar VSS VSS}
     {xmjoin_bar_n nmos 0.3 0.13 join_bar latch VSS VSS}
     {xmforce_droop nmos 0.5 0.13 forced_bar DROOP VSS VSS}
-    {xmforce_ready nmos 0.3 0.5 force_mid READY VSS VSS}
-    {xmforce_low nmos 0.3 0.5 forced_bar good_bar force_mid VSS}
-    {xmnand_n1 nmos 0.6 0.13 retain_bar shift_retain nand_mid1 VSS}
-    {xmnand_n2 nmos 0.6 0.13 nand_mid1 READY nand_mid2 VSS}
-    {xmnand_n3 nmos 0.6 0.13 nand_mid2 ENA nand_mid3 VSS}
-    {xmnand_n4 nmos 0.6 0.13 nand_mid3 forced_bar VSS VSS}
     {xmpull_sink nmos 0.3 1.5 pull_mid pull VSS VSS}
     {xmpull_park nmos 0.15 0.13 pull_mid pull_bar VSS VSS}
     {xmsettled_n nmos 0.3 0.13 settled pull_mid VSS VSS}
@@ -34,8 +28,14 @@ set lower {
     {xmlatch_start nmos 0.3 0.5 latch_bar ENB VSS VSS}
     {xmlatch_clear nmos 0.3 0.5 latch retain VSS VSS}
     {xmretain_n nmos 0.5 0.13 retain retain_bar VSS VSS}
+    {xmnand_n4 nmos 0.6 0.13 nand_mid3 forced_bar VSS VSS}
+    {xmnand_n3 nmos 0.6 0.13 nand_mid2 ENA nand_mid3 VSS}
+    {xmnand_n2 nmos 0.6 0.13 nand_mid1 READY nand_mid2 VSS}
+    {xmnand_n1 nmos 0.6 0.13 retain_bar shift_retain nand_mid1 VSS}
     {xmforce_start nmos 0.3 0.5 forced ENB VSS VSS}
     {xmforce_clear nmos 0.3 0.5 forced range_bar VSS VSS}
+    {xmforce_ready nmos 0.3 0.5 force_mid READY VSS VSS}
+    {xmforce_low nmos 0.3 0.5 forced_bar good_bar force_mid VSS}
     {xmforced_bar_n nmos 0.15 0.5 forced_bar forced VSS VSS}
     {xmforced_n nmos 0.15 0.5 forced forced_bar VSS VSS}
     {xmlow_n nmos 0.15 1 good_bar GOOD VSS VSS}
@@ -60,10 +60,6 @@ set lower {
 # The input PMOS on VOUT closes the upper row in a well of its own
 set upper {
     {xmswitch_p pmos 4 0.13 GATE_SW join_bar G VIN}
-    {xmnand_p1 pmos 0.5 0.25 retain_bar shift_retain VIN VIN}
-    {xmnand_p2 pmos 0.5 0.25 retain_bar READY VIN VIN}
-    {xmnand_p3 pmos 0.5 0.25 retain_bar ENA VIN VIN}
-    {xmnand_p4 pmos 0.5 0.25 retain_bar forced_bar VIN VIN}
     {xmjoin_p pmos 1 0.25 join join_bar VIN VIN}
     {xmjoin_bar_p pmos 0.5 0.25 join_bar latch VIN VIN}
     {xmpull_gate pmos 4 0.5 pull_mid stop_ref GATE_SW VIN}
@@ -86,6 +82,10 @@ set upper {
     {xmlatch_bar_p pmos 0.15 0.5 latch_bar latch VIN VIN}
     {xmlatch_p pmos 0.15 0.5 latch latch_bar VIN VIN}
     {xmretain_p pmos 1 0.25 retain retain_bar VIN VIN}
+    {xmnand_p4 pmos 0.5 0.25 retain_bar forced_bar VIN VIN}
+    {xmnand_p3 pmos 0.5 0.25 retain_bar ENA VIN VIN}
+    {xmnand_p2 pmos 0.5 0.25 retain_bar READY VIN VIN}
+    {xmnand_p1 pmos 0.5 0.25 retain_bar shift_retain VIN VIN}
     {xmforced_bar_p pmos 0.15 0.5 forced_bar forced VIN VIN}
     {xmforced_p pmos 0.15 0.5 forced forced_bar VIN VIN}
     {xmlow_p2 pmos 0.15 10 low_top GOOD VIN VIN}
