@@ -6,18 +6,6 @@ source [file join [file dirname [info script]] draw.tcl]
 set pitch 0.6
 set gap 0.8
 
-# Pads are 0.3 by 0.5 um for the minimum area of 0.144 um2
-proc stack {x y from to} {
-    set metals {m1 m2 m3 m4 m5}
-    set cuts {v1 v2 v3 v4}
-    for {set i [expr {$from - 1}]} {$i < $to} {incr i} {
-        rect [lindex $metals $i] [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    }
-    for {set i [expr {$from - 1}]} {$i < $to - 1} {incr i} {
-        square [lindex $cuts $i] $x $y 0.1
-    }
-}
-
 # A vertical's via onto its track, with the track's pad along the track
 proc drop {x y upper} {
     set line [expr {$upper ? "m4" : "m2"}]

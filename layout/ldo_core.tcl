@@ -69,18 +69,6 @@ proc label_box {instance name} {
     return [box values]
 }
 
-# Vias of a stack from one metal to another at one point, with pads 0.5 along x
-proc stack {x y from to} {
-    set metals {m1 m2 m3 m4 m5}
-    set cuts {v1 v2 v3 v4}
-    for {set i [expr {$from - 1}]} {$i < $to} {incr i} {
-        rect [lindex $metals $i] [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    }
-    for {set i [expr {$from - 1}]} {$i < $to - 1} {incr i} {
-        square [lindex $cuts $i] $x $y 0.1
-    }
-}
-
 drc off
 foreach block [concat $left $right] {
     lassign $block instance cell orientation
@@ -134,28 +122,27 @@ foreach block $left {
         lassign [label_box $instance $name] x0 y0 x1 y1
         set y [expr {($y0 + $y1) / 2}]
         set to [expr {$bus($net) + $half($net)}]
-        if {$cell ne "ldo_pass_unit"} {
-            rect m2 $x0 [expr {$y - 0.12}] [expr {$pad_left + 0.25}] [expr {$y + 0.12}]
-            stack $pad_left $y 2 3
-            rect m3 [expr {$pad_left - 0.25}] [expr {$y - 0.15}] $to [expr {$y + 0.15}]
-            set y0 [expr {$y - 0.15}]
-            set y1 [expr {$y + 0.15}]
-        } elseif {$name eq "VSS"} {
-            # The substrate tie's strip runs on metal1 to the channel.
-            rect m1 $x0 $y0 [expr {$pad_left + 0.25}] $y1
-            stack $pad_left $y 1 3
-            rect m3 [expr {$pad_left - 0.25}] [expr {$y - 0.15}] $to [expr {$y + 0.15}]
-            set y0 [expr {$y - 0.15}]
-            set y1 [expr {$y + 0.15}]
-        } elseif {$name eq "ADB"} {
-            set x [expr {($x0 + $x1) / 2}]
-            set y [expr {$y - 0.3}]
-            stack $x $y 2 3
+        if {$cell eq "ldo_pass_unit" && $name ni {VSS ADB}} {
+            # the pass unit's own metal3 lines, at their width
+            rect m3 [expr {$x1 - 0.5}] $y0 $to $y1
+        } else {
+            if {$cell ne "ldo_pass_unit"} {
+                rect m2 $x0 [expr {$y - 0.12}] [expr {$pad_left + 0.25}] [expr {$y + 0.12}]
+                set x $pad_left
+                stack $x $y 2 3 0.25 0.15
+            } elseif {$name eq "VSS"} {
+                # The substrate tie's strip runs on metal1 to the channel.
+                rect m1 $x0 $y0 [expr {$pad_left + 0.25}] $y1
+                set x $pad_left
+                stack $x $y 1 3 0.25 0.15
+            } else {
+                set x [expr {($x0 + $x1) / 2}]
+                set y [expr {$y - 0.3}]
+                stack $x $y 2 3 0.25 0.15
+            }
             rect m3 [expr {$x - 0.25}] [expr {$y - 0.15}] $to [expr {$y + 0.15}]
             set y0 [expr {$y - 0.15}]
             set y1 [expr {$y + 0.15}]
-        } else {
-            rect m3 [expr {$x1 - 0.5}] $y0 $to $y1
         }
         rect v3 [expr {$bus($net) - $half($net) + 0.05}] [expr {$y0 + 0.05}] \
             [expr {$bus($net) + $half($net) - 0.05}] [expr {$y1 - 0.05}]
@@ -185,7 +172,7 @@ foreach block $right {
             continue
         }
         rect m3 [expr {$pad_right - 0.25}] [expr {$y - 0.15}] [expr {$x0 + 0.3}] [expr {$y + 0.15}]
-        stack $pad_right $y 3 5
+        stack $pad_right $y 3 5 0.25 0.15
         rect m5 [expr {$bus($net) - $half($net)}] [expr {$y - 0.15}] [expr {$pad_right + 0.25}] [expr {$y + 0.15}]
         square v4 $bus($net) $y 0.1
         dict lappend reach $net [expr {$y - 0.15}] [expr {$y + 0.15}]

@@ -8,18 +8,6 @@ set xr 5.6
 set rows 10
 set first_half_unit {1 2 3 4 0 5 6 7 8 9}
 
-# Metal pads go down before the cuts, so that the cuts keep their enclosure
-proc stack {x y from to} {
-    set metals {m1 m2 m3 m4 m5}
-    set cuts {v1 v2 v3 v4}
-    for {set i [expr {$from - 1}]} {$i < $to} {incr i} {
-        square [lindex $metals $i] $x $y 0.2
-    }
-    for {set i [expr {$from - 1}]} {$i < $to - 1} {incr i} {
-        square [lindex $cuts $i] $x $y 0.15
-    }
-}
-
 drc off
 load ldo_pass_unit
 box 0 0 0 0
@@ -42,7 +30,7 @@ for {set k 0} {$k <= 10} {incr k} {
     }
 }
 rect m1 -0.2 1.295 0.2 1.75
-stack 0 1.55 1 2
+stack 0 1.55 1 2 0.2 0.2 0.15
 
 # Replica units in halves of five devices, one half on each side, point-symmetric about the segment's centre
 for {set r 0} {$r < $rows} {incr r} {
@@ -63,24 +51,24 @@ for {set r 0} {$r < $rows} {incr r} {
     # middle node, up to metal4
     rect m1 [expr {$xl + 1.42}] [expr {$y - 0.08}] [expr {$xl + 2.15}] [expr {$y + 0.08}]
     rect m1 [expr {$xl + 1.75}] [expr {$y - 0.08}] [expr {$xl + 2.15}] [expr {$y + 0.5}]
-    stack [expr {$xl + 1.95}] [expr {$y + 0.3}] 1 4
+    stack [expr {$xl + 1.95}] [expr {$y + 0.3}] 1 4 0.2 0.2 0.15
     rect m1 [expr {$xr - 2.15}] [expr {$y - 0.08}] [expr {$xr - 1.42}] [expr {$y + 0.08}]
     rect m1 [expr {$xr - 2.15}] [expr {$y - 0.5}] [expr {$xr - 1.75}] [expr {$y + 0.08}]
-    stack [expr {$xr - 1.95}] [expr {$y - 0.3}] 1 4
+    stack [expr {$xr - 1.95}] [expr {$y - 0.3}] 1 4 0.2 0.2 0.15
 
     # outer ends, VIN on the left and ADB on the right
     rect m1 [expr {$xl - 2.5}] [expr {$y - 0.08}] [expr {$xl - 1.42}] [expr {$y + 0.08}]
-    stack [expr {$xl - 2.3}] [expr {$y - 0.12}] 1 2
+    stack [expr {$xl - 2.3}] [expr {$y - 0.12}] 1 2 0.2 0.2 0.15
     rect m1 [expr {$xr + 1.42}] [expr {$y - 0.08}] [expr {$xr + 2.5}] [expr {$y + 0.08}]
-    stack [expr {$xr + 2.3}] [expr {$y - 0.12}] 1 2
+    stack [expr {$xr + 2.3}] [expr {$y - 0.12}] 1 2 0.2 0.2 0.15
 
     # gates, unit 0 on G at 3.7 um out and the others on GATE_SW at 3.0 um out
     set out_left [expr {$unit_left == 0 ? 3.7 : 3.0}]
     set out_right [expr {$unit_right == 0 ? 3.7 : 3.0}]
     rect m1 [expr {$xl - $out_left - 0.2}] [expr {$y + 0.29}] [expr {$xl - 1.55}] [expr {$y + 0.45}]
-    stack [expr {$xl - $out_left}] [expr {$y + 0.49}] 1 2
+    stack [expr {$xl - $out_left}] [expr {$y + 0.49}] 1 2 0.2 0.2 0.15
     rect m1 [expr {$xr + 1.55}] [expr {$y + 0.29}] [expr {$xr + $out_right + 0.2}] [expr {$y + 0.45}]
-    stack [expr {$xr + $out_right}] [expr {$y + 0.49}] 1 2
+    stack [expr {$xr + $out_right}] [expr {$y + 0.49}] 1 2 0.2 0.2 0.15
 }
 
 # Middle nodes cross over the segment, left half on metal4 above its row and right half below its row
@@ -91,8 +79,8 @@ for {set r 0} {$r < $rows} {incr r} {
     set right_track [expr {-$y - 0.3}]
     rect m4 [expr {$xl + 1.95}] [expr {$left_track - 0.15}] $c [expr {$left_track + 0.15}]
     rect m4 $c [expr {$right_track - 0.15}] [expr {$xr - 1.95}] [expr {$right_track + 0.15}]
-    stack $c $left_track 4 5
-    stack $c $right_track 4 5
+    stack $c $left_track 4 5 0.2 0.2 0.15
+    stack $c $right_track 4 5 0.2 0.2 0.15
     set low [expr {min($left_track, $right_track)}]
     set high [expr {max($left_track, $right_track)}]
     rect m5 [expr {$c - 0.15}] $low [expr {$c + 0.15}] $high
@@ -121,7 +109,7 @@ rect nsd [expr {$xl - 1.6}] 6.35 [expr {$xr + 1.6}] 6.85
 rect m1 [expr {$xl - 1.55}] 6.4 [expr {$xr + 1.55}] 6.8
 rect nsc [expr {$xl - 1.5}] 6.45 [expr {$xr + 1.5}] 6.75
 foreach x {-6.0 -3.0 3.0 6.0} {
-    stack $x 6.6 1 3
+    stack $x 6.6 1 3 0.2 0.2 0.15
 }
 
 # substrate tie, joined to VSS at the level above
@@ -135,15 +123,15 @@ rect m3 -2.95 0.1 2.95 7.4
 rect m3 -10.0 -12.4 10.0 -7.4
 rect m3 -2.95 -7.4 2.95 -0.5
 foreach y {7.8 8.4 9.0} {
-    stack [expr {$xl - 2.3}] $y 2 3
+    stack [expr {$xl - 2.3}] $y 2 3 0.2 0.2 0.15
 }
 rect m3 [expr {$xl - 3.2}] 12.8 [expr {$xr + 3.2}] 13.2
 rect m3 [expr {$xl - 3.9}] 13.6 [expr {$xr + 3.9}] 14.0
 foreach x [list [expr {$xl - 3.0}] [expr {$xr + 3.0}]] {
-    stack $x 13.0 2 3
+    stack $x 13.0 2 3 0.2 0.2 0.15
 }
 foreach x [list [expr {$xl - 3.7}] [expr {$xr + 3.7}] 0] {
-    stack $x 13.8 2 3
+    stack $x 13.8 2 3 0.2 0.2 0.15
 }
 
 pin VIN 1 m3 -10.0 7.4 10.0 12.4

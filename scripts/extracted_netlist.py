@@ -65,6 +65,8 @@ def instance_name(token):
 
 
 def inline(instance, connections, cell):
+    """The device lines of a generated cell under the instance's name, and its capacitors as
+    (net, net, value) triples."""
     ports = dict(zip(cell["ports"], connections))
     if len(ports) != len(cell["ports"]):
         raise NetlistError(f"{instance} connects {len(connections)} of {len(cell['ports'])} ports")
@@ -84,14 +86,13 @@ def inline(instance, connections, cell):
         if words[model_at].startswith("sg13_lv"):
             parameters = parameters + ["pre_layout=0"]
         out.append(" ".join([name, *terminals, words[model_at], *parameters]))
-    for index, words in enumerate(w for w in cell["lines"] if w[0][0] in "Cc"):
-        out.append(f"C{instance}_{index} {node(local(words[1]))} {node(local(words[2]))} {words[3]}")
-    return out
+    capacitors = [(node(local(words[1])), node(local(words[2])), capacitance(words))
+                  for words in cell["lines"] if words[0][0] in "Cc"]
+    return out, capacitors
 
 
 def capacitance(words):
-    value = words[3].lower()
-    match = re.fullmatch(r"([0-9.eE+-]+)([a-z]*)", value)
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-z]*)", words[3].lower())
     if not match:
         raise NetlistError(f"capacitor value not read: {' '.join(words)}")
     scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -136,24 +137,22 @@ def rewrite(cells, order, top, lump=0.0):
             kind = words[0][0].upper()
             if kind == "X":
                 target = words[-1]
-                connections = [node(word) for word in words[1:-1]]
                 if DEVICE_CELL.match(target):
-                    lines = inline(instance_name(words[0]), words[1:-1], cells[target])
-                    out.extend(line for line in lines if not line.startswith("C"))
-                    capacitor_lines = [line.split() for line in lines if line.startswith("C")]
+                    devices, found = inline(instance_name(words[0]), words[1:-1], cells[target])
+                    out.extend(devices)
                 elif target in cells:
-                    out.append(" ".join([instance_name(words[0]), *connections, target]))
+                    out.append(" ".join([instance_name(words[0]), *map(node, words[1:-1]), target]))
                     continue
                 else:
                     raise NetlistError(f"{words[0]} in {name} calls unknown {target}")
             elif kind == "C":
-                capacitor_lines = [[words[0], node(words[1]), node(words[2]), words[3]]]
+                found = [(node(words[1]), node(words[2]), capacitance(words))]
             else:
                 raise NetlistError(f"line not read in {name}: {' '.join(words)}")
-            for _, a, b, value in capacitor_lines:
+            for a, b, value in found:
                 if a != b:
                     key = tuple(sorted((ground(a), ground(b))))
-                    pairs[key] = pairs.get(key, 0.0) + capacitance([_, a, b, value])
+                    pairs[key] = pairs.get(key, 0.0) + value
         out.extend(capacitors(pairs, lump))
         out.append(".ends")
     return out
