@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, operating, report
 from model.ngspice import Corner, SimulationError, run
+from model.ngspice import ports as subckt_ports
 
 CIRCUITS = ("dut.spice", "loop_circuit.spice")
 OWN_PARAMETERS = ("share", "retention")
@@ -35,13 +36,6 @@ LOOP_SIDES = {
 LOOP_WIRING = {"G": "GB", "VCTRL": "CB"}
 
 
-def declared_ports(netlist, cell):
-    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", netlist, re.M | re.I)
-    if not match:
-        raise SimulationError(f"the netlist has no subcircuit {cell}")
-    return match.group(1).split()
-
-
 def loop_core(netlist):
     """The netlist's ldo_core, schematic or extracted, opened at G and VCTRL as loop_core."""
     body = re.search(r"^\.subckt\s+ldo_core\s+(.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
@@ -55,7 +49,7 @@ def loop_core(netlist):
             continue
         if words[0][0] in "Xx":
             cell = words[-1]
-            ports = declared_ports(netlist, cell)
+            ports = subckt_ports(netlist, cell)
             nodes = words[1:-1]
             if len(nodes) != len(ports):
                 raise SimulationError(f"{words[0]} wires {len(nodes)} of the {len(ports)} ports of {cell}")

@@ -107,30 +107,20 @@ foreach {name d g s w l} $pmos {
     set turned [inward $name]
     foreach {terminal px py} $pins {
         set net [set [string tolower $terminal]]
-        if {$turned && $terminal ne "G"} {
-            set tx [expr {$ox + $px}]
-            set ty [expr {$oy + $py}]
-            rect m1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] [expr {$ty + 0.45}]
-            lappend terminals [list $net high m2 $tx $ty]
-        } elseif {$turned} {
-            set tx [expr {$ox + $px}]
-            set ty [expr {$oy + $py}]
+        set tx [expr {$ox + $px}]
+        set ty [expr {$oy + $py}]
+        set middle [expr {($terminal eq "G") == $turned}]
+        if {$terminal ne "G"} {
+            rect m1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] [expr {$ty + ($middle ? -0.45 : 0.45)}]
+        }
+        if {$middle} {
             rect m2 [expr {$tx - 0.12}] [expr {$ty + 0.1}] [expr {$tx + 0.12}] [expr {$ty - 0.6}]
             rect m3 [expr {$tx - 0.12}] [expr {$ty + 0.1}] [expr {$tx + 0.12}] [expr {$ty - 0.6}]
             square via2 $tx [expr {$ty - 0.3}] 0.1
             square via3 $tx [expr {$ty - 0.3}] 0.1
             lappend terminals [list $net middle m4 $tx [expr {$ty - 0.1}]]
-        } elseif {$terminal eq "G"} {
-            lappend terminals [list $net high m2 [expr {$ox + $px}] [expr {$oy + $py}]]
         } else {
-            set tx [expr {$ox + $px}]
-            set ty [expr {$oy + $py}]
-            rect m1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] [expr {$ty - 0.45}]
-            rect m2 [expr {$tx - 0.12}] [expr {$ty + 0.1}] [expr {$tx + 0.12}] [expr {$ty - 0.6}]
-            rect m3 [expr {$tx - 0.12}] [expr {$ty + 0.1}] [expr {$tx + 0.12}] [expr {$ty - 0.6}]
-            square via2 $tx [expr {$ty - 0.3}] 0.1
-            square via3 $tx [expr {$ty - 0.3}] 0.1
-            lappend terminals [list $net middle m4 $tx [expr {$ty - 0.1}]]
+            lappend terminals [list $net high m2 $tx $ty]
         }
     }
     set x [expr {$x + $width + $gap}]
@@ -141,20 +131,13 @@ set high_bottom [expr {$tie_high + 1.2}]
 set high_top [expr {$high_bottom + $pitch * ([llength $high_nets] - 1)}]
 
 # Track y of each net in each channel
-set i 0
-foreach net $low_nets {
-    if {$net ne "-"} { set track(low,$net) [expr {$low_top - $pitch * $i}] }
-    incr i
-}
-set i 0
-foreach net $middle_nets {
-    if {$net ne "-"} { set track(middle,$net) [expr {$middle_bottom + $pitch * $i}] }
-    incr i
-}
-set i 0
-foreach net $high_nets {
-    if {$net ne "-"} { set track(high,$net) [expr {$high_bottom + $pitch * $i}] }
-    incr i
+foreach {channel nets first step} [list low $low_nets $low_top -$pitch middle $middle_nets $middle_bottom $pitch \
+        high $high_nets $high_bottom $pitch] {
+    set i 0
+    foreach net $nets {
+        if {$net ne "-"} { set track($channel,$net) [expr {$first + $step * $i}] }
+        incr i
+    }
 }
 
 # caps above the top channel, each with its top plate taken down at its left
