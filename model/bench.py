@@ -23,11 +23,11 @@ def fit_parameters(corner):
     p = {"vin": corner.vdd, "vout_0": blocks.VREF, "thermal": thermal_voltage(corner.temp),
          "i_load_min": corner.iload_min}
     p.update(blocks.capacitors(corner, netlist))
-    p.update(blocks.pass_device(corner))
-    p.update(blocks.fold(corner, corner.iload_min / p["replica_ratio"], FULL_LOAD / p["replica_ratio"]))
+    p.update(blocks.pass_device(corner, netlist))
+    p.update(blocks.fold(corner, netlist, corner.iload_min / p["replica_ratio"], FULL_LOAD / p["replica_ratio"]))
     p.update(blocks.dynamic_bias(corner, netlist))
     p.update(blocks.excess_path(corner, netlist))
-    p.update(blocks.detector(corner))
+    p.update(blocks.detector(corner, netlist))
     p["c_stage"] = p["c_stage_couple"] / p.pop("stage_ratio")
     return check(p)
 

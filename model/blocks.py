@@ -65,9 +65,8 @@ def capacitors(corner, text):
             "c_stage_couple": abs(wave.real("i(vxcs)")[middle].mean()) / 1e6}
 
 
-def pass_device(corner):
+def pass_device(corner, netlist_text):
     """The ten pass segments on one gate: current against VSG and VSD, gate and output capacitance."""
-    netlist = corner.netlist.read_text()
     vdd = corner.vdd
     vsds = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45)
     segments = "\n".join(f"XS{k} vin 0 vout g ldo_pass_seg" for k in range(1, 10))
@@ -76,7 +75,7 @@ def pass_device(corner):
                      for k, vsd in enumerate(vsds))
     deck = (corner.preamble("model block: pass device") + DC_OPTIONS +
             f"VIN vin 0 {vdd}\nVG g 0 {vdd}\nVO vout 0 {VREF}\nVA adb 0 0.3\n" +
-            call(netlist, "XP", "ldo_pass_unit", "vin vout g g adb") + "\n" + segments + "\n" +
+            call(netlist_text, "XP", "ldo_pass_unit", "vin vout g g adb") + "\n" + segments + "\n" +
             CONTROL + sweeps + ".endc\n.end\n")
     waves = run(corner, "pass", deck, [f"pass_{k}.txt" for k in range(len(vsds))])
 
@@ -99,7 +98,7 @@ def pass_device(corner):
               f"VIN vin 0 {vdd}\n"
               f"VG g 0 pwl(0 {vdd} 0.2u {vdd} 1.2u {vdd - 1.0:.4f} 1.4u {vdd - 1.0:.4f} 1.6u {vdd})\n"
               f"VO vout 0 pwl(0 {VREF} 2u {VREF} 2.6u {VREF - 0.3})\nVA adb 0 0.3\n" +
-              call(netlist, "XP", "ldo_pass_unit", "vin vout g g adb") + "\n" + segments + "\n" + bench_load() + "\n" +
+              call(netlist_text, "XP", "ldo_pass_unit", "vin vout g g adb") + "\n" + segments + "\n" + bench_load() + "\n" +
               CONTROL + "tran 1n 2.6u 0 5n\nwrdata pass_charge.txt v(g) i(vg) v(vout) i(vo)\n.endc\n.end\n")
     (wave,) = run(corner, "pass_charge", charge, ["pass_charge.txt"])
     t = wave.scale
@@ -115,9 +114,8 @@ def pass_device(corner):
     return parameters
 
 
-def fold(corner, i_replica_low, i_replica_high):
+def fold(corner, netlist_text, i_replica_low, i_replica_high):
     """The FVF's fold and G's load around MC1, with VOUT swept at the VCTRL that balances G."""
-    netlist = corner.netlist.read_text()
     vdd = corner.vdd
     mc1 = ids("xfvf.xmc1", "pmos")
     sink = (ids("xfvf.xmif", "nmos"), ids("xfvf.xmifa", "nmos"))
@@ -126,10 +124,10 @@ def fold(corner, i_replica_low, i_replica_high):
     saved = " ".join((mc1,) + sink + load + (pull_up,))
 
     def deck(title, vctrl, i_replica, sweep, output):
-        return (corner.preamble(f"model block: fold, {title}") + DC_OPTIONS + bias(netlist) +
+        return (corner.preamble(f"model block: fold, {title}") + DC_OPTIONS + bias(netlist_text) +
                 f"VIN vin 0 {vdd}\nVREFS vref 0 {VREF}\nVRDY ready 0 {vdd}\n"
                 f"VO vout 0 {VREF}\nVC vctrl 0 {vctrl}\nVG g 0 {vdd - 0.35:.4f}\nIR 0 adb {i_replica:.6g}\n" +
-                call(netlist, "XFVF", "ldo_fvf", "vin 0 vout vctrl g g f adb ibias nb pb vbc2 vin 0 ready rb su sub det vref") + "\n" +
+                call(netlist_text, "XFVF", "ldo_fvf", "vin 0 vout vctrl g g f adb ibias nb pb vbc2 vin 0 ready rb su sub det vref") + "\n" +
                 CONTROL + f"save {saved}\n{sweep}\n"
                 f"let mc1 = abs({mc1})\nlet sink = abs({sink[0]}) + abs({sink[1]})\n"
                 f"let gload = abs({load[0]}) + abs({load[1]})\nlet pullup = abs({pull_up})\n"
@@ -287,24 +285,23 @@ def excess_path(corner, netlist_text):
             "n_boost": boost_law["n_pass"]}
 
 
-def detector(corner):
+def detector(corner, netlist_text):
     """The droop detector under droops of 2 and 5 mV/ns: its first stage, its trip and release, and the pull.
 
     The pulse starts once the stage's current passes its trip, and D1 then rides on the
     clamp, so the pulse ends only once the current has fallen nearly back to the load's.
     """
-    netlist = corner.netlist.read_text()
     vdd = corner.vdd
     stage = ids("xdr.xmcg", "nmos")
     pull = ids("xdr.xmpull", "nmos")
     g_high = vdd - 0.5
-    deck = (corner.preamble("model block: droop detector") + bias(netlist) +
+    deck = (corner.preamble("model block: droop detector") + bias(netlist_text) +
             f"VIN vin 0 {vdd}\n"
             f"VG g 0 pwl(0 {g_high:.4f} 57u {g_high:.4f} 58u 0.15)\n"
             f"VO vout 0 pwl(0 {VREF} 2u {VREF} 2.15u {VREF - 0.3} 6u {VREF - 0.3} 16u {VREF} "
             f"30u {VREF} 30.06u {VREF - 0.3} 34u {VREF - 0.3} 44u {VREF} "
             f"60u {VREF} 60.06u {VREF - 0.3} 64u {VREF - 0.3})\n" +
-            call(netlist, "XDR", "ldo_droop", "vin 0 vout g nb droop") + "\n" +
+            call(netlist_text, "XDR", "ldo_droop", "vin 0 vout g nb droop") + "\n" +
             CONTROL + f"save v(vout) v(xdr.s) v(droop) {stage} {pull}\ntran 0.1n 64u 0 1n\n"
             f"let istage = abs({stage})\nlet ipull = abs({pull})\n"
             "wrdata detector.txt v(vout) v(xdr.s) v(droop) istage ipull\n.endc\n.end\n")
