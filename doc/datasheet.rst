@@ -18,7 +18,8 @@ step. A slow error amplifier trims the DC level. The design is described in
 
 Every figure in this datasheet comes from the schematic (hand-written
 netlists with the kit's models, junction areas and estimated wire loads),
-except those of the behavioural model, which say so, and the drawn area.
+except those of the behavioural model and of the extracted core, which say
+so, and the drawn area.
 The core is now drawn, and the rows of ``signoff/ldo.toml`` run on its
 extraction (README, Results), but these tables and plots are not yet made
 again from it.
@@ -56,8 +57,8 @@ Pins
      - bias current from the chip's reference
    * - EN
      - input
-     - VIN logic
-     - 1 regulates, 0 turns the pass device and every bias off
+     - VIN logic, raised after VIN is up
+     - 1 regulates, 0 parks the pass device at VIN
    * - RANGE
      - input
      - VOUT logic
@@ -128,22 +129,30 @@ fast resistors and capacitors at the slow and fast corners.
 Operation
 ---------
 
-EN starts the regulator once VIN is up. RANGE may be left to the unpowered
-domain during start-up, since the retention range is taken only after
-READY. When EN rises, the bias comes up, a pull-down on the pass gate ramps
+EN must rise after VIN is within 1.08 to 1.32 V. RANGE may be left to the
+unpowered domain during start-up, since the retention range is taken only
+after READY. When EN rises, the bias comes up, a pull-down on the pass gate ramps
 VOUT through the compensation capacitor, and the error amplifier is preset
 through a replica so that VOUT lands at VREF. READY then hands the loop
-over to VOUT. VOUT is within 2 % of its settled value in 85 to 201 us at
-the minimum load and in 89 to 140 us at 5 mA (characteristics below).
-Start-up is characterised with VIN already up. A start-up with EN tied to a
-rising VIN has not been simulated.
+over to VOUT. On the schematic VOUT is within 2 % of its settled value in
+89 to 140 us at 5 mA (characteristics below). On the extracted core the
+start-up at the minimum load takes up to 321.9 us at ss_cold, which misses
+the 300 us row (the run of the README, ``signoff run signoff/ldo.toml`` in
+``bash .ci/run`` on commit 616a1a6). With EN tied to a rising VIN the
+start-up misses 300 us at most corners, tt included, and VOUT can overshoot
+the window.
+
+EN low parks the pass device but does not turn every bias off. While VREF
+is present, the disabled regulator draws more from VIN than it does at
+idle, and a VOUT held up from elsewhere sinks current into it.
 
 In the active range all ten pass segments follow the pass gate G, and a
 load step from the minimum load to 5 mA in 1 us dips VOUT by at most about
 250 mV. In the retention range nine segments are parked at VIN and the
-replica switches with them, and a 500 uA step dips VOUT by at most about
-135 mV. Releasing the load overshoots by about 170 to 270 mV, and VOUT is
-back in the window within about 90 us.
+replica switches with them, and a 500 uA step dips VOUT by at most
+149.2 mV on the extracted core (tt, the same run of commit 616a1a6).
+Releasing the load overshoots by about 170 to 270 mV, and VOUT is back in
+the window within about 90 us.
 
 Raising RANGE enters retention only once READY is set and VOUT is good.
 Lowering it wakes all ten segments within tens of nanoseconds, so the domain
@@ -363,7 +372,7 @@ are written by ``make datasheet``.
      - D
      - 5 of 5
    * - RANGE falling to all ten segments on G
-     - wake during a ramp to 5 mA
+     - wake during a ramp from 500 uA to 5 mA
      - 18.3
      - 27.6
      - 45
@@ -372,7 +381,7 @@ are written by ``make datasheet``.
      - S
      - 5 of 5
    * - VOUT dip on a wake
-     - wake during a ramp to 5 mA
+     - wake during a ramp from 500 uA to 5 mA
      - 65.7
      - 72.2
      - 134
@@ -715,6 +724,23 @@ both undershoots) are judged on the schematic until the layout exists.
      - 58.3 mV at ff_hot against 35 mV, in a release phase. The other corners give 23.8 to 27.5 mV.
 
 .. end generated misses
+
+The run on the extracted core (README, Results, ``signoff run
+signoff/ldo.toml`` in ``bash .ci/run`` on commit 616a1a6) misses the
+start-up row as well, which the schematic met.
+
+.. list-table:: Rows of the specification not met, extracted core
+   :header-rows: 1
+   :widths: 18 12 25 45
+
+   * - Row
+     - Limit
+     - Result
+     - Reason
+   * - startup
+     - at most 300 us
+     - 321.9 us at ss_cold, minimum load
+     - The start-up's handover is slower on the extracted core, since READY, SU and SUB carry about 130, 100 and 67 fF of wiring against the 20 fF each that the schematic estimated. VOUT climbs to 0.924 V by 200 us, dips to 0.855 V near 300 us and is back within 2 % at 322 us.
 
 The rows below are our own, beyond the specification's.
 

@@ -28,7 +28,7 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 | VOUT | output | 0.9 V | regulated always-on domain |
 | VREF | input | 0.9 V | reference, gate load only after start-up |
 | IBIAS | input | 10 nA into the pin | bias current from the chip's reference |
-| EN | input | VIN logic | 1 regulates, 0 turns the pass device and every bias off |
+| EN | input | VIN logic, raised after VIN is up | 1 regulates, 0 parks the pass device at VIN |
 | RANGE | input | VOUT logic | 0 active range (5 mA), 1 retention range (500 uA) |
 
 ## Results
@@ -59,8 +59,8 @@ Rows of our own, from the same run:
 | Droop detector firing, active (droop_fire_active) | at most 40 ns | 63.8 ns at ss_hot (54 to 64) | missed, pending |
 | Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 94 uV | met |
 | Start-up at 5 mA with RANGE pulled up (range_startup) | at most 300 us | 302.7 us at ss_hot | missed, pending |
-| Wake during a ramp to 5 mA, join (wake_join) | at most 300 ns | 91.5 ns at ss_hot | met |
-| Wake during a ramp to 5 mA, dip and settled error (wake_ramp_dip, wake_ramp_settled) | 300 mV, 35 mV | 113.9 mV at ff_hot, 9.1 mV at ss_hot | met |
+| Wake during a ramp from 500 uA to 5 mA, join (wake_join) | at most 300 ns | 91.5 ns at ss_hot | met |
+| Wake during a ramp from 500 uA to 5 mA, dip and settled error (wake_ramp_dip, wake_ramp_settled) | 300 mV, 35 mV | 113.9 mV at ff_hot, 9.1 mV at ss_hot | met |
 | Wake at a constant 500 uA, dip and settled error (wake_constant_dip, wake_constant_settled) | 150 mV, 35 mV | 97.8 mV at ss_cold, 8.1 mV at ff_hot | met |
 | Wakes at 500 uA in the regulator sequence (dip_wake, dip_wake_again) | at most 150 mV | 97.4 mV at ss_cold | met |
 | Dip of a 500 uA load in retention, regulator sequence (dip_retention_load) | at most 150 mV | 151.5 mV at tt | missed, pending |
