@@ -129,6 +129,58 @@ def undershoot(t, vout, start, end):
     return level - during[lowest], times[lowest], level
 
 
+HELD_LOAD = 100e-6
+HELD_TAIL = 20e-6
+
+
+def held_step(t, vout, iload, pulse):
+    """VOUT after a rise to a load that is held to the end of the run.
+
+    The error is the largest distance from 0.9 V over the last HELD_TAIL of the hold, the
+    time outside counts from the start of the rise to VOUT's last exit from the window, and
+    the firings are the detector's rising edges through half its swing during the hold.
+    """
+    low = iload[0]
+    swing = iload.max() - low
+    if not swing > 0:
+        raise MeasureError("iload never rises above its starting level")
+    rise_cross, _ = first_reach(t, iload, low + 0.1 * swing, rising=True)
+    rise_start = t[last_on_level(iload, low, swing, before=rise_cross)]
+    rise_top, rise_end = first_reach(t, iload, low + 0.9 * swing, rising=True, start=rise_cross)
+    if np.any(iload[rise_top:] < low + 0.9 * swing):
+        raise MeasureError("iload falls again after its rise; expected a load held to the end of the run")
+    if t[-1] - rise_end < HELD_LOAD:
+        raise MeasureError(
+            f"the load is held for {(t[-1] - rise_end) * 1e6:.6g} us, less than {HELD_LOAD * 1e6:.6g} us")
+
+    _, tail = segment(t, vout, t[-1] - HELD_TAIL, t[-1])
+    times, hold = segment(t, vout, rise_start, t[-1])
+    outside = np.nonzero(np.abs(hold - VOUT_TARGET) > VOUT_BAND)[0]
+    if not outside.size:
+        last_exit = rise_start
+    elif outside[-1] == len(times) - 1:
+        last_exit = times[-1]
+    else:
+        last = outside[-1]
+        edge = VOUT_TARGET + VOUT_BAND if hold[last] > VOUT_TARGET else VOUT_TARGET - VOUT_BAND
+        fraction = (edge - hold[last]) / (hold[last + 1] - hold[last])
+        last_exit = times[last] + fraction * (times[last + 1] - times[last])
+
+    start = np.searchsorted(t, rise_start)
+    idle = pulse[start]
+    peak = pulse[start:].max()
+    firings = 0
+    if peak > idle + 0.1:
+        high = pulse[start:] > 0.5 * (idle + peak)
+        firings = int(np.count_nonzero(high[1:] & ~high[:-1]) + high[0])
+
+    return {
+        "hold_error_mv": np.abs(tail - VOUT_TARGET).max() * 1e3,
+        "outside_us": (last_exit - rise_start) * 1e6,
+        "firings": firings,
+    }
+
+
 def step_response(t, vout, iload, imd=None):
     rise_start, rise_end, fall_start, fall_end = load_edges(t, iload)
 
@@ -345,6 +397,59 @@ def range_held(t, phase, asked, retain):
             raise MeasureError(
                 f"retention was asked, but the regulator was in the active range at the point from "
                 f"{start * 1e6:.6g} us, so this run gives no retention figure")
+
+
+ENTRY_HOLD = 300e-6
+
+
+def retention_entry(t, vout, request, retain):
+    """Whether retention, asked for by a rising request, is still in force ENTRY_HOLD later.
+
+    The range block's retention signal must be high over the last tenth of that time. The sag
+    counts from VOUT's level over the LEVEL_WINDOW before the request, and the time low is
+    the time VOUT spends below the window until the end of the hold.
+    """
+    if not request[0] < 0.5 <= request[-1]:
+        raise MeasureError(f"the request does not rise (from {request[0]:.6g} to {request[-1]:.6g})")
+    _, asked = first_reach(t, request, 0.5, rising=True)
+    end = asked + ENTRY_HOLD
+    if t[-1] < end:
+        raise MeasureError(
+            f"the run ends {(t[-1] - asked) * 1e6:.6g} us after retention was asked, "
+            f"shorter than {ENTRY_HOLD * 1e6:.6g} us")
+
+    _, held = segment(t, retain, end - 0.1 * ENTRY_HOLD, end)
+    level = average(t, vout, asked - LEVEL_WINDOW, asked)
+    times, after = segment(t, vout, asked, end)
+    low = after < VOUT_TARGET - VOUT_BAND
+    time_low = np.sum(np.diff(times) * low[:-1])
+    return {
+        "retention_held": int(np.all(held > 0.5)),
+        "entry_sag_mv": max(0.0, level - after.min()) * 1e3,
+        "entry_low_us": time_low * 1e6,
+    }
+
+
+def low_vout_trip(t, vout, forced, iload, start):
+    """VOUT and the load where the forced-active latch sets, for a load that grows from start.
+
+    VOUT's drop at the trip and its largest sag before it count from its mean over the
+    LEVEL_WINDOW before start.
+    """
+    if np.any(forced[t <= start] > 0.5):
+        raise MeasureError(f"the active range is already forced at {start * 1e6:.6g} us")
+    index, trip = first_reach(t, forced, 0.5, rising=True, start=int(np.searchsorted(t, start)))
+    if trip is None:
+        raise MeasureError("the active range is never forced, so the run has no trip point")
+    level = average(t, vout, start - LEVEL_WINDOW, start)
+    at_trip = np.interp(trip, t, vout)
+    _, before = segment(t, vout, start, trip)
+    return {
+        "trip_v": at_trip,
+        "trip_drop_mv": (level - at_trip) * 1e3,
+        "sag_before_trip_mv": (level - before.min()) * 1e3,
+        "trip_load_ua": np.interp(trip, t, iload) * 1e6,
+    }
 
 
 JOIN_GAP = 0.03
