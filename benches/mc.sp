@@ -10,7 +10,9 @@ REN en_source en 10k
 RRANGE range 0 10k
 VSENSE vout load 0
 RLOAD load 0 {0.9/iload_min}
-ILOAD load 0 pwl(0 0 450u 0 451u 5m)
+* The 5 mA draw rises on a smooth edge of about 1 us. A pwl corner at 450 us stopped up to 14 of the
+* 30 samples with a collapsed time step right at the corner, before anything had moved.
+BLOAD load 0 I=2.5m*(1 + tanh((time - 450.5u)/0.2u))
 
 .control
 set num_threads=1

@@ -239,6 +239,29 @@ named in the README's results table unless another run is named.
      - Join by a 10 uA pull, started by RANGE and by DROOP.
      - wake bench at every corner (row wake_join)
 
+Faults found on the drawn core
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - 1 us steps to 100 or 250 uA at ss_cold oscillate, since the detector's pull outlasts VOUT's turn by 160 ns.
+     - serious
+     - A mirror of the pull lifts D1, ending the pulse as VOUT turns.
+     - row partial_step_held
+   * - L2
+     - Entering retention at ff, 1.08 V, 0 C, the 50 mV sag trips the low-VOUT latch.
+     - minor
+     - Not fixed yet. Three attempts failed (doc/failures.rst).
+     - rows retention_entry_held and retention_entry_held_fast_low, pending list
+
 Brown-out case (R9)
 -------------------
 

@@ -706,3 +706,63 @@ it takes about 4 minutes otherwise, in the CI run on commit 5502220 and in a
 second run of the same bench. We did not find out why in this session and
 went back to the earlier placement, so both start-up rows stand in
 signoff/pending.
+
+Oscillation after a fast step to a middle load
+----------------------------------------------
+On the extracted core at ss_cold in the active range, a 1 us step from the
+minimum load to 100 uA or 250 uA never settled. VOUT swung between about
+0.75 and 1.08 V with a period near 0.65 us, and the detector fired 159 and
+198 times in the 100 us hold (partial_step bench). The detector fired as
+VOUT fell, but its pulse went on for about 160 ns after VOUT had turned,
+because D1 came back from its floor on the load's 25 nA alone. That pull
+took G from about 0.55 to 0.34 V, far below the level such a load needs,
+so VOUT ran up to VIN. The release pull-up then lifted G past its level,
+VOUT fell through the detector's trip point, and the cycle began again.
+Steps to 1 mA and more, and the same steps at the other corners, settled.
+
+The fix mirrors about 110 nA of the pull's current onto D1 while the
+detector fires, so the pulse ends once MCG passes less than the load and
+that share, which is where VOUT stops falling. Two more changes had to
+follow, each found on copies of the extracted core (runs not kept). With
+the floor that D1 had, the share held the detector half fired at ff_hot,
+where that floor sat at the inverters' trip point, and the retention
+undershoot there grew to 250 mV, so the clamp that sets the floor is now
+about seven times weaker. The share's device and its riser added about
+1.3 fF to D1 on the drawn core, which delayed firing at tt by about 5 ns and
+left the retention step at 154 mV, over its 150 mV limit, whatever the
+share's size. A pull of about 70 uA instead of 35 uA brought it back to
+148 mV. Without the floor at all the retention step came to 146 mV, but the
+model then missed the transistors' active undershoot by 22 to 25 % at
+ss_cold and ss_hot, so the weaker floor was kept. The step is a row of its
+own, partial_step_held.
+
+Time step collapse at the mismatch bench's load edge
+----------------------------------------------------
+After the detector change, 2 to 14 of the 30 mismatch samples stopped with
+"timestep too small" at node vref exactly at 450 us, the corner of the
+pwl load where the 5 mA ramp begins, before anything in the circuit had
+moved. Which samples stopped changed with every small change of the
+netlist, and so did their number, with the mirror or without it. A gmin of
+1e-12 in the deck did not help. The 5 mA draw now rises on a tanh edge of
+about 1 us with no corner, and all 30 samples finish.
+
+Retention entry that forced the active range at fast transistors
+----------------------------------------------------------------
+At ff, 1.08 V and 0 C, RANGE raised at the minimum load sagged VOUT to
+0.849 V within 45 us and held it below the window for 66 us. GATE_SW lifts
+the nine switched segments' gates within a few microseconds, while the loop
+lowers G at a few mV/us on the fold's nanoamps, so segment 0 carries the
+load alone before G has come down. The low-VOUT latch read the sag and
+forced the active range about 105 us after RANGE rose (range_entry bench).
+Three changes were tried on copies of the extracted core (runs not kept).
+Halving the sink on DET (four 0.15/20 um devices in series) held retention,
+but the same sink sets READY in the start-up, and the start-up with RANGE
+pulled up went from 303 to 344 us at ss_hot, so it was left out. A GATE_SW
+pull-up four times weaker held retention with a 39 mV sag, but its stack of
+twelve 40 um devices would have made the range block hundreds of
+micrometres longer, so it was left out too. A second copy of MC1 that joins
+DET through a switch once READY is set held retention at every corner and
+at this crossing, but the start-up at ss_cold and the minimum load then took
+357 us against 324 us without it (signoff run on the drawn core, run not
+kept), so it was left out as well. After these three attempts the row
+retention_entry_held_fast_low stands in signoff/pending.

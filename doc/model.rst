@@ -34,8 +34,8 @@ The currents are the following.
   MBST's strength is an EKV law in G, since its source is G itself.
 - The detector's first stage is a common-gate device whose current grows exponentially as S is coupled
   down. The detector fires when that current passes the trip current, a fixed delay later, and pulls G
-  down by I_P (1 - exp(-G / V_P)). The pulse holds until the current falls below a release current near
-  the stage's load, because D1 rides on its clamp until then.
+  down by I_P (1 - exp(-G / V_P)). The pulse holds until the current falls below a release current, the
+  stage's load and the share of the pull that lifts D1 while firing.
 - G's load and the pull-ups lose their drain headroom as G nears VIN, and the pulls on G as G nears ground.
 
 Block simulations

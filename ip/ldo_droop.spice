@@ -18,7 +18,7 @@ XCC S VOUT cap_cmim w=11.5u l=11.5u               ; 200 fF, restored through MCG
 XMCG D1 VB S VSS sg13_lv_nmos w=0.5u l=1u         ; narrow, little drain on D1
 XMSINK S NB VSS VSS sg13_lv_nmos w=1.5u l=4u      ; 15 nA, the only idle current of the stage
 XMLOAD D1 PL VIN VIN sg13_lv_pmos w=0.9u l=1u     ; 25 nA at tt, 1.55 to 1.9 times the sink over the corners, which mismatch needs
-XMCLAMP VIN PL D1 VSS sg13_lv_nmos w=1u l=0.5u     ; floor for D1 a little below the trip point
+XMCLAMP VIN PL D1 VSS sg13_lv_nmos w=0.15u l=0.5u  ; floor for D1 below the trip point, which a wider one reached at ff and 70 C
 
 * second stage, idles with D1 at VIN and no crowbar
 XMIP D2 D1 VIN VIN sg13_lv_pmos w=0.7u l=0.13u    ; strong against MIN, trips early on a falling D1
@@ -30,5 +30,13 @@ XMDP DROOP D2B VIN VIN sg13_lv_pmos w=1u l=0.13u
 XMDN DROOP D2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pull on G
-XMPULL G DROOP VSS VSS sg13_lv_nmos w=0.3u l=1u   ; about 35 uA
+XMPULL G DROOP VSS VSS sg13_lv_nmos w=0.6u l=1u   ; about 70 uA, since a pulse that ends as VOUT turns needs more than 35 uA in retention
+
+* pulse ends as VOUT turns
+* About 110 nA mirrored from the pull lifts D1 while the detector fires, so the pulse lasts only while MCG
+* passes more than the load and that share. Without it D1 came back on the load's 25 nA some 150 ns after
+* VOUT had turned at ss and 0 C, and a step to 100 uA to 1 mA left G so low that the loop oscillated.
+XMRSTN RP DROOP VSS VSS sg13_lv_nmos w=0.15u l=10u  ; a fortieth of the pull
+XMRSTP RP RP VIN VIN sg13_lv_pmos w=2u l=1u
+XMRSTM D1 RP VIN VIN sg13_lv_pmos w=0.15u l=1.2u   ; a sixteenth of that, little drain on D1
 .ends

@@ -288,8 +288,8 @@ def excess_path(corner, netlist_text):
 def detector(corner, netlist_text):
     """The droop detector under droops of 2 and 5 mV/ns: its first stage, its trip and release, and the pull.
 
-    The pulse starts once the stage's current passes its trip, and D1 then rides on the
-    clamp, so the pulse ends only once the current has fallen nearly back to the load's.
+    The pulse starts once the stage's current passes its trip, and it ends once the current has
+    fallen below the load's and the share of the pull that lifts D1 while firing.
     """
     vdd = corner.vdd
     stage = ids("xdr.xmcg", "nmos")

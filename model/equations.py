@@ -25,8 +25,8 @@ with
                                                           MBST, source on G, once XD trips its inverter
     I_pull  = fired(t - t_d) I_P (1 - exp(-vg / V_P))       detector's pull on G
     fired   set once I_0 exp(-vs / (n_s Vt)) passes I_trip, cleared once it falls below I_off:
-            the first stage beats its load, and D1 then rides on the clamp until the stage's
-            excess over the load has nearly gone
+            the first stage beats its load, and the pulse holds until the stage passes less
+            than its load and the share of the pull that lifts D1 while firing
 """
 
 import math
