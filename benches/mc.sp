@@ -10,9 +10,10 @@ REN en_source en 10k
 RRANGE range 0 10k
 VSENSE vout load 0
 RLOAD load 0 {0.9/iload_min}
-* The 5 mA draw rises on a smooth edge of about 1 us. A pwl corner at 450 us stopped up to 14 of the
-* 30 samples with a collapsed time step right at the corner, before anything had moved.
-BLOAD load 0 I=2.5m*(1 + tanh((time - 450.5u)/0.2u))
+* The 5 mA draw rises on a smooth edge of about 1 us centred at 452 us, so that its tail stays under
+* 10 pA in the idle window. A pwl corner at 450 us stopped up to 14 of the 30 samples with a
+* collapsed time step right at the corner, before anything had moved.
+BLOAD load 0 I=2.5m*(1 + tanh((time - 452u)/0.2u))
 
 .control
 set num_threads=1

@@ -136,9 +136,9 @@ VOUT through the compensation capacitor, and the error amplifier is preset
 through a replica so that VOUT lands at VREF. READY then hands the loop
 over to VOUT. On the schematic VOUT is within 2 % of its settled value in
 89 to 140 us at 5 mA (characteristics below). On the extracted core the
-start-up at the minimum load takes up to 321.9 us at ss_cold, which misses
+start-up at the minimum load takes up to 323.9 us at ss_cold, which misses
 the 300 us row (the run of the README, ``signoff run signoff/ldo.toml`` in
-``bash .ci/run`` on commit 616a1a6). With EN tied to a rising VIN the
+``bash .ci/run`` on commit 367446b). With EN tied to a rising VIN the
 start-up misses 300 us at most corners, tt included, and VOUT can overshoot
 the window.
 
@@ -150,15 +150,22 @@ In the active range all ten pass segments follow the pass gate G, and a
 load step from the minimum load to 5 mA in 1 us dips VOUT by at most about
 250 mV. In the retention range nine segments are parked at VIN and the
 replica switches with them, and a 500 uA step dips VOUT by at most
-149.2 mV on the extracted core (tt, the same run of commit 616a1a6).
+148.5 mV on the extracted core (ff_room, the same run of commit 367446b).
 Releasing the load overshoots by about 170 to 270 mV, and VOUT is back in
 the window within about 90 us.
 
 Raising RANGE enters retention only once READY is set and VOUT is good.
 Lowering it wakes all ten segments within tens of nanoseconds, so the domain
 may begin to ramp its load as soon as it lowers RANGE. A droop that fires
-the detector, or a VOUT that sags below about 70 mV under the target,
-forces the active range, and the regulator then stays active until the
+the detector forces the active range, and so does a VOUT that stays below
+the level the loop holds. The low-VOUT latch compares a copy of MC1 with a
+0.5 nA sink, so it has no fixed threshold. With a load that grows by a
+factor of e every 40 us in retention it tripped at ff_room once VOUT had
+sagged 42 mV, inside the window, while at the other corners VOUT held its
+level until the one segment ran out of drive between 2 and 5 mA (``signoff
+sim signoff/ldo.toml low_vout``, extracted core, the tree of commit
+367446b). The sag of entering retention at the minimum load trips it at
+fast transistors, 1.08 V and 0 C. The regulator then stays active until the
 domain lowers RANGE and raises it again. The domain should therefore read
 retention as a request and not assume it is in force after a disturbance.
 Load climbs in retention must be slow. At tt a climb from the minimum load
@@ -726,7 +733,7 @@ both undershoots) are judged on the schematic until the layout exists.
 .. end generated misses
 
 The run on the extracted core (README, Results, ``signoff run
-signoff/ldo.toml`` in ``bash .ci/run`` on commit 616a1a6) misses the
+signoff/ldo.toml`` in ``bash .ci/run`` on commit 367446b) misses the
 start-up row as well, which the schematic met.
 
 .. list-table:: Rows of the specification not met, extracted core
@@ -739,8 +746,8 @@ start-up row as well, which the schematic met.
      - Reason
    * - startup
      - at most 300 us
-     - 321.9 us at ss_cold, minimum load
-     - The start-up's handover is slower on the extracted core, since READY, SU and SUB carry about 130, 100 and 67 fF of wiring against the 20 fF each that the schematic estimated. VOUT climbs to 0.924 V by 200 us, dips to 0.855 V near 300 us and is back within 2 % at 322 us.
+     - 323.9 us at ss_cold, minimum load
+     - The start-up's handover is slower on the extracted core, since READY, SU and SUB carry about 130, 100 and 67 fF of wiring against the 20 fF each that the schematic estimated. VOUT climbs to 0.926 V by 207 us, dips to 0.845 V near 280 us and is back within 2 % at 324 us.
 
 The rows below are our own, beyond the specification's.
 
