@@ -33,7 +33,7 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-The core is drawn (`make layout`, 297.6 by 193.1 um, 57,484 um2) and signed off by its own configuration, `signoff run signoff/ldo_core.toml`, which ends `SIGNOFF PASS`: the kit's DRC finds no error, LVS matches the schematic, the extraction holds, the regulator built on the extracted core draws 89 to 225 nA at idle over every corner (ff_hot at the top), and the planted layout fault is caught by our rule script. Every bench of `signoff/ldo.toml` then simulates that extracted core, with capacitance only and the schematic's names kept (`make pex`, doc/design.rst, Layout), and pass segments 1 to 9 as schematic with the wire load that segment 0 extracts to. signoff's report says "on the schematic" for these rows, although each run's cells file holds the extracted core (its header reads "ldo_core, extracted by the project"), and segments 1 to 9 are the only schematic cells in it. The model's figures say so. All come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 367446b, which ends `SIGNOFF OPEN` with both planted circuit faults caught, except mismatch_vout and mc_idle, which come from `signoff sim signoff/ldo.toml mc` on the same tree once the mismatch bench's load edge had been moved out of its idle window. Where a row is not met, `signoff/pending` gives the reason.
+The core is drawn (`make layout`, 297.6 by 193.1 um, 57,484 um2) and signed off by its own configuration, `signoff run signoff/ldo_core.toml`, which ends `SIGNOFF PASS`: the kit's DRC finds no error, LVS matches the schematic, the extraction holds, the regulator built on the extracted core draws 89 to 225 nA at idle over every corner (ff_hot at the top), and the planted layout fault is caught by our rule script. Every bench of `signoff/ldo.toml` then simulates that extracted core, with capacitance only and the schematic's names kept (`make pex`, doc/design.rst, Layout), and pass segments 1 to 9 as schematic with the wire load that segment 0 extracts to. signoff's report says "on the schematic" for these rows, although each run's cells file holds the extracted core (its header reads "ldo_core, extracted by the project"), and segments 1 to 9 are the only schematic cells in it. The model's figures say so. All come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 90f7d53, which ends `SIGNOFF OPEN` with both planted circuit faults caught. The same run on commit 367446b, before the mismatch bench's load edge was moved out of its idle window, gives the same figures but for mismatch_vout and mc_idle. Where a row is not met, `signoff/pending` gives the reason.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Rows of our own, from the same run:
 | Wake at a constant 500 uA, dip and settled error (wake_constant_dip, wake_constant_settled) | 150 mV, 35 mV | 44.0 mV at ss_hot, 8.2 mV at ff_hot | met |
 | Wakes at 500 uA in the regulator sequence (dip_wake, dip_wake_again) | at most 150 mV | 42.9 mV at ss_hot | met |
 | Dip of a 500 uA load in retention, regulator sequence (dip_retention_load) | at most 150 mV | 150.4 mV at tt | missed, pending |
-| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 197.6 nA, ss_cold sample 24, which has not settled (pending, mc_idle_window) | met |
+| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 197.5 nA, ss_cold sample 24, which has not settled (pending, mc_idle_window) | met |
 | Fast step to 100 uA, 250 uA, 500 uA or 1 mA, active, error over the last 20 us of a 100 us hold (partial_step_held) | at most 35 mV | 11.4 mV at ff_hot, 100 uA (the settled level) | met |
 | Retention entered at the minimum load and held 300 us (retention_entry_held, retention_entry_held_fast_low) | held | held at every corner, not held at ff, 1.08 V and 0 C | missed at the crossing, pending |
 | The model's own active undershoot (model_undershoot_active) | at most 300 mV | 225.2 mV at tt (201.5 to 225.2), from the model | met |
@@ -85,7 +85,7 @@ On a fresh machine, these two commands, in this order, do the set-up and run the
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs numpy, pytest and klayout into a venv under `build/`, then runs `make test`: the measurement, netlist and layout-rule tests, the drawn core built from its scripts and extracted (`make pex rules`), `signoff run signoff/ldo_core.toml` (DRC, LVS, extraction, the core's idle current at every corner and the planted layout fault) and `signoff run signoff/ldo.toml` over every corner on the extracted core, and prints `signoff/pending` (17 to 21 minutes on 8 cores in the last runs) |
+| `bash .ci/run` | installs numpy, pytest and klayout into a venv under `build/`, then runs `make test`: the measurement, netlist and layout-rule tests, the drawn core built from its scripts and extracted (`make pex rules`), `signoff run signoff/ldo_core.toml` (DRC, LVS, extraction, the core's idle current at every corner and the planted layout fault) and `signoff run signoff/ldo.toml` over every corner on the extracted core, and prints `signoff/pending` (17 to 23 minutes on 8 cores in the last runs) |
 | `make typ` | the whole regulator at the typical corner: start-up, load steps, .ac loop gain (Tian's double injection at G and VCTRL), .noise and the whole-regulator sequence |
 
 `make typ` and the other simulation targets exit non-zero while a row they run is missed. Other targets are `make corners RANGE=active` (or `RANGE=retention`), `make mc VIN=1.08` (the fixed-seed 30-sample mismatch set at ss, 0 C), `make pass-sweep` (the pass device's leakage and drive sweep), `make model` (the model's command bench at every corner and its tables at tt), `make datasheet` (the plots and tables of `doc/datasheet.rst`, from the whole run in `build/signoff/ldo` or another named by `RUN=`, and its own runs for the curves, the line transient, noise, supply rejection and the hot idle current), `make compare-md` (the load step at every corner without MD's boost and without the detector's pull, on the transistors and on the model, recorded in `doc/datasheet.rst`) and `make -k crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the locked corners, from `benches/crossings.toml`, outside CI, recorded in `doc/design.rst`).
