@@ -74,19 +74,26 @@ def settle_time(t, v, start, center, band, end=None):
     """
     end = t[-1] if end is None else end
     times, values = segment(t, v, start, end)
-    outside = np.abs(values - center) > band
-    if outside[-1]:
+    if abs(values[-1] - center) > band:
         raise MeasureError(
             f"VOUT is {values[-1]:.6g} V at {end * 1e6:.6g} us, outside {center:.6g} V +- "
             f"{band * 1e3:.3g} mV, so the settling cannot be decided (run too short?)")
-    if not outside.any():
-        return 0.0
+    entry = last_entry(times, values, center, band)
+    return 0.0 if entry is None else entry - start
 
-    last = np.nonzero(outside)[0][-1]
+
+def last_entry(times, values, center, band):
+    """Interpolated time at which values come back inside center +- band for good.
+
+    None where they never leave it. The last sample must lie inside.
+    """
+    outside = np.nonzero(np.abs(values - center) > band)[0]
+    if not outside.size:
+        return None
+    last = outside[-1]
     edge = center + band if values[last] > center else center - band
     fraction = (edge - values[last]) / (values[last + 1] - values[last])
-    entry = times[last] + fraction * (times[last + 1] - times[last])
-    return entry - start
+    return times[last] + fraction * (times[last + 1] - times[last])
 
 
 def load_edges(t, iload):
@@ -99,9 +106,7 @@ def load_edges(t, iload):
     if abs(iload[-1] - low) > 0.1 * swing:
         raise MeasureError("iload does not come back to its low level, so there is no falling edge")
 
-    rise_cross, _ = first_reach(t, iload, low + 0.1 * swing, rising=True)
-    rise_start = last_on_level(iload, low, swing, before=rise_cross)
-    rise_top, rise_end = first_reach(t, iload, high - 0.1 * swing, rising=True, start=rise_cross)
+    rise_cross, rise_start, rise_top, rise_end = rising_edge(t, iload, low, high)
 
     fall_cross, _ = first_reach(t, iload, high - 0.1 * swing, rising=False, start=rise_top)
     if fall_cross is None:
@@ -112,6 +117,16 @@ def load_edges(t, iload):
     if np.any(iload[fall_bottom:] >= low + 0.1 * swing):
         raise MeasureError("iload rises again after its falling edge; expected a single load step")
     return t[rise_start], rise_end, t[fall_start], fall_end
+
+
+def rising_edge(t, iload, low, high):
+    """Sample indices where the load passes a tenth of its swing and where its rise starts, the
+    index where it reaches nine tenths, and the interpolated time of that."""
+    swing = high - low
+    cross, _ = first_reach(t, iload, low + 0.1 * swing, rising=True)
+    start = last_on_level(iload, low, swing, before=cross)
+    top, end = first_reach(t, iload, high - 0.1 * swing, rising=True, start=cross)
+    return cross, start, top, end
 
 
 def last_on_level(y, level, swing, before):
@@ -141,13 +156,13 @@ def held_step(t, vout, iload, pulse):
     the firings are the detector's rising edges through half its swing during the hold.
     """
     low = iload[0]
-    swing = iload.max() - low
+    high = iload.max()
+    swing = high - low
     if not swing > 0:
         raise MeasureError("iload never rises above its starting level")
-    rise_cross, _ = first_reach(t, iload, low + 0.1 * swing, rising=True)
-    rise_start = t[last_on_level(iload, low, swing, before=rise_cross)]
-    rise_top, rise_end = first_reach(t, iload, low + 0.9 * swing, rising=True, start=rise_cross)
-    if np.any(iload[rise_top:] < low + 0.9 * swing):
+    _, start, rise_top, rise_end = rising_edge(t, iload, low, high)
+    rise_start = t[start]
+    if np.any(iload[rise_top:] < high - 0.1 * swing):
         raise MeasureError("iload falls again after its rise; expected a load held to the end of the run")
     if t[-1] - rise_end < HELD_LOAD:
         raise MeasureError(
@@ -155,24 +170,18 @@ def held_step(t, vout, iload, pulse):
 
     _, tail = segment(t, vout, t[-1] - HELD_TAIL, t[-1])
     times, hold = segment(t, vout, rise_start, t[-1])
-    outside = np.nonzero(np.abs(hold - VOUT_TARGET) > VOUT_BAND)[0]
-    if not outside.size:
-        last_exit = rise_start
-    elif outside[-1] == len(times) - 1:
+    if abs(hold[-1] - VOUT_TARGET) > VOUT_BAND:
         last_exit = times[-1]
     else:
-        last = outside[-1]
-        edge = VOUT_TARGET + VOUT_BAND if hold[last] > VOUT_TARGET else VOUT_TARGET - VOUT_BAND
-        fraction = (edge - hold[last]) / (hold[last + 1] - hold[last])
-        last_exit = times[last] + fraction * (times[last + 1] - times[last])
+        entry = last_entry(times, hold, VOUT_TARGET, VOUT_BAND)
+        last_exit = rise_start if entry is None else entry
 
-    start = np.searchsorted(t, rise_start)
     idle = pulse[start]
     peak = pulse[start:].max()
     firings = 0
     if peak > idle + 0.1:
-        high = pulse[start:] > 0.5 * (idle + peak)
-        firings = int(np.count_nonzero(high[1:] & ~high[:-1]) + high[0])
+        fired = pulse[start:] > 0.5 * (idle + peak)
+        firings = int(np.count_nonzero(fired[1:] & ~fired[:-1]) + fired[0])
 
     return {
         "hold_error_mv": np.abs(tail - VOUT_TARGET).max() * 1e3,
