@@ -259,8 +259,8 @@ Faults found on the drawn core
    * - L2
      - Entering retention at ff, 1.08 V, 0 C, the 50 mV sag trips the low-VOUT latch.
      - minor
-     - Not fixed yet. Three attempts failed (doc/failures.rst).
-     - rows retention_entry_held and retention_entry_held_fast_low, pending list
+     - DET's second sink is a third weaker, so DET rides out the slew of G.
+     - rows retention_entry_held and retention_entry_held_fast_low
 
 Brown-out case (R9)
 -------------------

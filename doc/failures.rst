@@ -752,17 +752,28 @@ At ff, 1.08 V and 0 C, RANGE raised at the minimum load sagged VOUT to
 0.849 V within 45 us and held it below the window for 66 us. GATE_SW lifts
 the nine switched segments' gates within a few microseconds, while the loop
 lowers G at a few mV/us on the fold's nanoamps, so segment 0 carries the
-load alone before G has come down. The low-VOUT latch read the sag and
-forced the active range about 105 us after RANGE rose (range_entry bench).
-Three changes were tried on copies of the extracted core (runs not kept).
-Halving the sink on DET (four 0.15/20 um devices in series) held retention,
-but the same sink sets READY in the start-up, and the start-up with RANGE
-pulled up went from 303 to 344 us at ss_hot, so it was left out. A GATE_SW
-pull-up four times weaker held retention with a 39 mV sag, but its stack of
-twelve 40 um devices would have made the range block hundreds of
-micrometres longer, so it was left out too. A second copy of MC1 that joins
-DET through a switch once READY is set held retention at every corner and
-at this crossing, but the start-up at ss_cold and the minimum load then took
-357 us against 324 us without it (signoff run on the drawn core, run not
-kept), so it was left out as well. After these three attempts the row
-retention_entry_held_fast_low stands in signoff/pending.
+load alone before G has come down. The low-VOUT latch forced the active
+range about 105 us after RANGE rose (range_entry bench). DET, which the
+latch reads, is a copy of MC1 against a sink. MC1 starves while the fold
+pulls G down, and the EA meanwhile lifts VCTRL by about 30 mV against the
+sag, so DET sank for some 100 us and reached the latch's trip point.
+
+Four changes were left out first, each tried on a copy of the extracted
+core (runs not kept). Halving DET's sink held retention, but a collapsed
+VOUT was then read so late that the start-up with RANGE pulled up went from
+303 to 344 us at ss_hot. A GATE_SW pull-up four times weaker held retention
+with a 39 mV sag, but its stack of twelve 40 um devices would have made the
+range block hundreds of micrometres longer. A second copy of MC1 that joins
+DET once READY is set held retention, but the start-up at ss_cold took 357
+against 324 us. A pull-up whose top device takes its gate from G, so that
+GATE_SW rises only as G comes down, still sagged 44 mV and tripped at 2.5 um,
+and at 1 um or less it lost regulation altogether. The switch's kick left
+GATE_SW below G, G ran up to VIN and turned that device off, and the nine
+segments carried the load with GATE_SW drifting down (VOUT at 1.02 V).
+
+The fix makes the last device of DET's second sink 30 um long instead of
+10 um, so the sink is about two thirds of what it was. At this crossing DET
+then bottoms out near 0.44 V, where the latch sets near 0.21 V, and
+retention holds with the same 49.7 mV sag. The price is that a collapsed
+VOUT is read about 21 us later, so the start-up with RANGE pulled up takes
+325.1 us at ss_hot instead of 303.5 us (signoff run of the drawn core).

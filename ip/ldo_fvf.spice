@@ -56,10 +56,10 @@ XMDCL DET ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * VOUT good once READY, when only a weak sink is left on DET
 * MC1 idles near 2.5 nA, where the start-up sink leaves DET at its trip point, so the range block reads DET against this sink alone.
-XMGN1 DET NB GN1 VSS sg13_lv_nmos w=0.15u l=10u  ; four in series, about 0.5 nA, so DET falls some 70 mV below the target
+XMGN1 DET NB GN1 VSS sg13_lv_nmos w=0.15u l=10u  ; 60 um in all, about 0.35 nA, weak enough to ride out the slew of a retention entry
 XMGN2 GN1 NB GN2 VSS sg13_lv_nmos w=0.15u l=10u
 XMGN3 GN2 NB GN3 VSS sg13_lv_nmos w=0.15u l=10u
-XMGN4 GN3 NB VSS VSS sg13_lv_nmos w=0.15u l=10u
+XMGN4 GN3 NB VSS VSS sg13_lv_nmos w=0.15u l=30u
 
 * READY latch, reset while disabled
 XMRST RB ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u

@@ -6,6 +6,7 @@ box 0 0 0 0
 set terminals {}
 set ports {VIN VSS VOUT VCTRL G GM F ADB IBIAS NB PB VBC2 ENA ENB READY RB SU SUB DET VREF}
 
+# The last device of DET's second sink, 30 um long, ends the lower row, which had room for it
 set lower {
     {xmc2 nmos 10 0.3 G VBC2 F VSS}
     {xmpd nmos 1 1 G SU PDS VSS}
@@ -35,6 +36,7 @@ set lower {
     {xmsun1 nmos 0.3 0.13 SU ENB VSS VSS}
     {xmsun2 nmos 0.3 0.13 SU READY VSS VSS}
     {xmsbn nmos 0.3 0.13 SUB SU VSS VSS}
+    {xmgn4 nmos 0.15 30 GN3 NB VSS VSS}
 }
 
 # MC1, the release copy and the start-up detector open the upper row in one well on VOUT, and G's
@@ -62,7 +64,6 @@ set upper {
     {xmgn1 nmos 0.15 10 DET NB GN1 VSS}
     {xmgn2 nmos 0.15 10 GN1 NB GN2 VSS}
     {xmgn3 nmos 0.15 10 GN2 NB GN3 VSS}
-    {xmgn4 nmos 0.15 10 GN3 NB VSS VSS}
 }
 
 set nets [channel_nets $ports [concat $lower $upper]]

@@ -414,9 +414,9 @@ ENTRY_HOLD = 300e-6
 def retention_entry(t, vout, request, retain):
     """Whether retention, asked for by a rising request, is still in force ENTRY_HOLD later.
 
-    The range block's retention signal must be high over the last tenth of that time. The sag
-    counts from VOUT's level over the LEVEL_WINDOW before the request, and the time low is
-    the time VOUT spends below the window until the end of the hold.
+    The range block's retention signal must be high, and VOUT inside the window, over the last
+    tenth of that time. The sag counts from VOUT's level over the LEVEL_WINDOW before the
+    request, and the time low is the time VOUT spends below the window until the end of the hold.
     """
     if not request[0] < 0.5 <= request[-1]:
         raise MeasureError(f"the request does not rise (from {request[0]:.6g} to {request[-1]:.6g})")
@@ -428,12 +428,14 @@ def retention_entry(t, vout, request, retain):
             f"shorter than {ENTRY_HOLD * 1e6:.6g} us")
 
     _, held = segment(t, retain, end - 0.1 * ENTRY_HOLD, end)
+    _, regulated = segment(t, vout, end - 0.1 * ENTRY_HOLD, end)
     level = average(t, vout, asked - LEVEL_WINDOW, asked)
     times, after = segment(t, vout, asked, end)
     low = after < VOUT_TARGET - VOUT_BAND
     time_low = np.sum(np.diff(times) * low[:-1])
     return {
-        "retention_held": int(np.all(held > 0.5)),
+        "retention_held": int(np.all(held > 0.5)
+                              and np.all(np.abs(regulated - VOUT_TARGET) <= VOUT_BAND)),
         "entry_sag_mv": max(0.0, level - after.min()) * 1e3,
         "entry_low_us": time_low * 1e6,
     }

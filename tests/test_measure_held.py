@@ -105,6 +105,15 @@ def test_entry_left_for_the_active_range_fails_the_figure():
     assert figures["entry_sag_mv"] == pytest.approx(50, abs=0.01)
 
 
+def test_entry_held_with_vout_off_its_level_fails_the_figure():
+    # Retention stays set but VOUT has run up to 1.02 V by the end of the hold
+    retain = pwl((0, 0), (101, 0), (102, 1.2), (500, 1.2), t=ENTRY_TIME)
+    vout = pwl((0, 0.9), (100, 0.9), (120, 1.02), (500, 1.02), t=ENTRY_TIME)
+    figures = retention_entry(ENTRY_TIME, vout, REQUEST, retain)
+    assert figures["retention_held"] == 0
+    assert figures["entry_sag_mv"] == pytest.approx(0, abs=1e-9)
+
+
 def test_entry_never_taken():
     vout = np.full_like(ENTRY_TIME, 0.9)
     assert retention_entry(ENTRY_TIME, vout, REQUEST, np.zeros_like(ENTRY_TIME))["retention_held"] == 0
