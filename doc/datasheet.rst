@@ -159,14 +159,17 @@ Lowering it wakes all ten segments within tens of nanoseconds, so the domain
 may begin to ramp its load as soon as it lowers RANGE. A droop that fires
 the detector forces the active range, and so does a VOUT that stays below
 the level the loop holds. The low-VOUT latch compares a copy of MC1 with a
-0.5 nA sink, so it has no fixed threshold. With a load that grows by a
+0.35 nA sink, so it has no fixed threshold. With a load that grows by a
 factor of e every 40 us in retention it tripped at ff_room once VOUT had
-sagged 42 mV, inside the window, while at the other corners VOUT held its
-level until the one segment ran out of drive between 2 and 5 mA (``signoff
-sim signoff/ldo.toml low_vout``, extracted core, the tree of commit
-367446b). The sag of entering retention at the minimum load trips it at
-fast transistors, 1.08 V and 0 C. The regulator then stays active until the
-domain lowers RANGE and raises it again. The domain should therefore read
+sagged 40 mV, at 150 uA and inside the window, while at the other corners
+VOUT held its level until the one segment ran out of drive between 2 and
+5 mA (``signoff sim signoff/ldo.toml low_vout``, extracted core, the tree of
+commit a297057). Entering retention at the minimum load sags VOUT by 42 to
+81 mV (ss_hot the deepest) and leaves it below the window for up to 66 us,
+and retention holds at every corner and at fast transistors, 1.08 V and
+0 C (range_entry bench, extracted core, signoff run of the same tree).
+When the latch does trip, the regulator stays active until the domain
+lowers RANGE and raises it again. The domain should therefore read
 retention as a request and not assume it is in force after a disturbance.
 Load climbs in retention must be slow. At tt a climb from the minimum load
 to 500 uA in 50 us already leaves VOUT low enough to force the active range
@@ -806,8 +809,8 @@ Layout and area
 The drawn core holds the control blocks, the droop detector, the
 dynamic-bias device with its capacitor, the compensation and error-amplifier
 capacitors, and pass segment 0 with the ten replica units in common
-centroid. It is 297.6 by 193.1 um, 57,484 um2 (``ldo_core.area_um2`` of
-``signoff run signoff/ldo_core.toml`` in the CI run on commit 616a1a6),
+centroid. It is 295.3 by 193.1 um, 57,033 um2 (``ldo_core.area_um2`` of
+``signoff run signoff/ldo_core.toml`` on commit a297057),
 against a budget of 0.012 mm2 for the core and 0.015 mm2 for the macro.
 Pass segments 1 to 9 are not drawn. The blocks stand in two columns either
 side of a channel of buses (``doc/design.rst``, Layout).
