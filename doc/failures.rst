@@ -689,8 +689,8 @@ later, so the post refused the run. The bench now starts from EN, as the
 others do, lets the regulator settle for 650 us and then steps VIN, and the
 post still checks that VOUT has settled in the window before the first step.
 
-Start-up slowed by the handover's wiring, first attempt
--------------------------------------------------------
+Start-up slowed by the handover's wiring
+----------------------------------------
 On the drawn core the start-up at ss_cold and the minimum load takes
 322 us against 201 us on the schematic, past the row's 300 us, and the
 start-up with RANGE pulled up takes 303 us at ss_hot. The devices on READY,
@@ -704,8 +704,19 @@ two start-ups on the extracted core to 269 and 299 us. But with that layout
 the regulator sequence at ss_cold had not finished after 25 minutes, where
 it takes about 4 minutes otherwise, in the CI run on commit 5502220 and in a
 second run of the same bench. We did not find out why in this session and
-went back to the earlier placement, so both start-up rows stand in
-signoff/pending.
+went back to the earlier placement.
+
+The waveforms at ss_cold then showed what READY's load does. Its pull-up,
+a 4/4 um PMOS on PB, raised READY in 9 us (10 to 90 %). In that time the
+EA's boosted tail was still on while its input already saw VOUT, which the
+ramp had carried 25 mV past the target, so VE fell 13 mV. MC1's current
+rose past three times its expected value, the release pull-up drove G
+70 mV above its level, and VOUT dipped to 0.845 V near 280 us before the
+fold's few nanoamps brought G back. The pull-up is now 8/4 um and READY
+rises in 5 us. VE then moves by 2 mV, the release pull-up barely acts, and
+VOUT dips only to 0.890 V. The start-up at ss_cold and the minimum load
+takes 217.3 us (signoff run of the drawn core), and the start-up with
+RANGE pulled up, which waits for the low-VOUT latch, is unchanged.
 
 Oscillation after a fast step to a middle load
 ----------------------------------------------

@@ -68,7 +68,7 @@ XMSET RB DET VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMHOLD RB READY HOLDN VSS sg13_lv_nmos w=0.3u l=0.13u
 XMHOLDE HOLDN ENA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRDP READYP RB VIN VIN sg13_lv_pmos w=0.3u l=0.13u
-XMRDL READY PB READYP VIN sg13_lv_pmos w=4u l=4u     ; limits READY's rise near 1 V/us, so that the release is not one step
+XMRDL READY PB READYP VIN sg13_lv_pmos w=8u l=4u     ; READY rises in about 5 us into its 130 fF of wiring, so that the release is not one step
 XMRDN READY RB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * SU = NOR(ENB, READY)

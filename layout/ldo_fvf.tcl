@@ -57,7 +57,7 @@ set upper {
     {xmrst pmos 0.3 0.13 RB ENA VIN VIN}
     {xmkeep pmos 0.15 10 RB READY VIN VIN}
     {xmrdp pmos 0.3 0.13 READYP RB VIN VIN}
-    {xmrdl pmos 4 4 READY PB READYP VIN}
+    {xmrdl pmos 8 4 READY PB READYP VIN}
     {xmsup1 pmos 0.6 0.13 SUP ENB VIN VIN}
     {xmsup2 pmos 0.6 0.13 SU READY SUP VIN}
     {xmsbp pmos 0.3 0.13 SUB SU VIN VIN}
