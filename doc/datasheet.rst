@@ -135,10 +135,10 @@ after READY. When EN rises, the bias comes up, a pull-down on the pass gate ramp
 VOUT through the compensation capacitor, and the error amplifier is preset
 through a replica so that VOUT lands at VREF. READY then hands the loop
 over to VOUT. On the schematic VOUT is within 2 % of its settled value in
-89 to 140 us at 5 mA (characteristics below). On the extracted core the
-start-up at the minimum load takes up to 323.9 us at ss_cold, which misses
-the 300 us row (the run of the README, ``signoff run signoff/ldo.toml`` in
-``bash .ci/run`` on commit 367446b). With EN tied to a rising VIN the
+89 to 140 us at 5 mA (characteristics below). On the extracted core it
+takes 88.5 to 217.3 us over every corner and both loads, the longest at
+ss_cold and the minimum load (``signoff run signoff/ldo.toml`` on commit
+29c40ff). With EN tied to a rising VIN the
 start-up misses 300 us at most corners, tt included, and VOUT can overshoot
 the window.
 
@@ -735,22 +735,11 @@ both undershoots) are judged on the schematic until the layout exists.
 
 .. end generated misses
 
-The run on the extracted core (README, Results, ``signoff run
-signoff/ldo.toml`` in ``bash .ci/run`` on commit 367446b) misses the
-start-up row as well, which the schematic met.
-
-.. list-table:: Rows of the specification not met, extracted core
-   :header-rows: 1
-   :widths: 18 12 25 45
-
-   * - Row
-     - Limit
-     - Result
-     - Reason
-   * - startup
-     - at most 300 us
-     - 323.9 us at ss_cold, minimum load
-     - The start-up's handover is slower on the extracted core, since READY, SU and SUB carry about 130, 100 and 67 fF of wiring against the 20 fF each that the schematic estimated. VOUT climbs to 0.926 V by 207 us, dips to 0.845 V near 280 us and is back within 2 % at 324 us.
+On the extracted core (``signoff run signoff/ldo.toml`` on commit
+29c40ff) the function row is missed at ff_hot alone, with 62.0 mV against
+35 mV, and every other binding row is met. Of the stretch rows, PSR at
+1 MHz is missed (+0.44 dB against -20 dB) and the 150 nA quiescent current
+is met (118.5 nA).
 
 The rows below are our own, beyond the specification's.
 
