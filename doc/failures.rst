@@ -788,3 +788,16 @@ then bottoms out near 0.44 V, where the latch sets near 0.21 V, and
 retention holds with the same 49.7 mV sag. The price is that a collapsed
 VOUT is read about 21 us later, so the start-up with RANGE pulled up takes
 325.1 us at ss_hot instead of 303.5 us (signoff run of the drawn core).
+
+Release error at ff_hot in the regulator sequence
+-------------------------------------------------
+At ff_hot the regulator sequence's release from 5 mA ends 62.0 mV high,
+which is the function row's only miss. While the 5 mA load lasts, the
+adaptive share on VCTRL's follower sink raises the follower's VGS, and the
+EA lifts VE by about 83 mV to hold VOUT. At the release VCTRL rises by
+140 mV within about 2 us, the follower's VGS falls to 0.11 V against 0.18 V at
+idle, and VOUT settles some 60 mV high until the EA walks VE back down at
+about 1 mV/us. Two changes were tried on copies of the extracted core (runs
+not kept) and left out. A capacitor of 1 or 2 pF from VCTRL to VSS barely
+slowed the rise and gave 67.9 and 70.6 mV. A wider and shorter follower
+(8/4 or 16/2 um against 4/8 um) gave 48.8 and 54.0 mV, still over 35 mV.

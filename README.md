@@ -33,20 +33,20 @@ The core is a flipped-voltage follower with hybrid biasing. A 1:1000 replica of 
 
 ## Results
 
-The core is drawn (`make layout`, 295.3 by 193.1 um, 57,033 um2) and signed off by its own configuration, `signoff run signoff/ldo_core.toml`, which ends `SIGNOFF PASS`: the kit's DRC finds no error, LVS matches the schematic, the extraction holds, the regulator built on the extracted core draws 89 to 225 nA at idle over every corner (ff_hot at the top), and the planted layout fault is caught by our rule script. Every bench of `signoff/ldo.toml` then simulates that extracted core, with capacitance only and the schematic's names kept (`make pex`, doc/design.rst, Layout), and pass segments 1 to 9 as schematic with the wire load that segment 0 extracts to. signoff's report says "on the schematic" for these rows, although each run's cells file holds the extracted core (its header reads "ldo_core, extracted by the project"), and segments 1 to 9 are the only schematic cells in it. The model's figures say so. All come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 15ecd08, which ends `SIGNOFF OPEN` with both planted circuit faults caught. Where a row is not met, `signoff/pending` gives the reason.
+The core is drawn (`make layout`, 295.3 by 193.1 um, 57,033 um2) and signed off by its own configuration, `signoff run signoff/ldo_core.toml`, which ends `SIGNOFF PASS`: the kit's DRC finds no error, LVS matches the schematic, the extraction holds, the regulator built on the extracted core draws 89 to 225 nA at idle over every corner (ff_hot at the top), and the planted layout fault is caught by our rule script. Every bench of `signoff/ldo.toml` then simulates that extracted core, with capacitance only and the schematic's names kept (`make pex`, doc/design.rst, Layout), and pass segments 1 to 9 as schematic with the wire load that segment 0 extracts to. signoff's report says "on the schematic" for these rows, although each run's cells file holds the extracted core (its header reads "ldo_core, extracted by the project"), and segments 1 to 9 are the only schematic cells in it. The model's figures say so. All come from the run `signoff run signoff/ldo.toml` inside `bash .ci/run` on a fresh clone of commit 0223a5e, which ends `SIGNOFF OPEN` with both planted circuit faults caught. Where a row is not met, `signoff/pending` gives the reason.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Quiescent current, 100 nA load (iq_idle) | at most 300 nA | 118.5 nA | tt, 1.32 V | extracted core | met |
 | VOUT window, minimum to full load (vout_window) | at most 35 mV | 10.6 mV (3.3 to 10.6) | ff_hot, active | extracted core | met |
-| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 247.3 mV (204.9 to 247.3) | ff_hot | extracted core | met |
-| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 148.5 mV (139.3 to 148.5) | ff_room | extracted core | met |
-| Loop phase margin (phase_margin) | at least 45 deg | 48.5 deg | ff_room, retention | extracted core | met |
+| Undershoot, 5 mA in 1 us, active (undershoot_active) | at most 300 mV | 247.0 mV (204.9 to 247.0) | ff_hot | extracted core | met |
+| Undershoot, 500 uA in 1 us, retention (undershoot_retention) | at most 150 mV | 148.3 mV (139.4 to 148.3) | ff_room | extracted core | met |
+| Loop phase margin (phase_margin) | at least 45 deg | 48.3 deg | ff_hot, active | extracted core | met |
 | Mismatch, VOUT at 5 mA, 30 samples (mismatch_vout) | at least 0.85 V | 0.888 V over all 30 samples | ss_cold, sample 15 | extracted core | met |
-| Start-up to 2% of the settled VOUT (startup) | at most 300 us | 324.3 us | ss_cold, minimum load | extracted core | missed, pending |
-| Whole regulator, typical (function_typ) | at most 35 mV | 23.4 mV | tt | extracted core | met |
-| Whole regulator, every corner (function) | at most 35 mV | 62.1 mV | ff_hot, a release phase | extracted core | missed, pending |
-| Model against transistors, active undershoot (model_undershoot) | at most 20 % | 18.5 % (0.7 to 18.5) | ff_hot | model and extracted core | met |
+| Start-up to 2% of the settled VOUT (startup) | at most 300 us | 217.3 us (88.5 to 217.3) | ss_cold, minimum load | extracted core | met |
+| Whole regulator, typical (function_typ) | at most 35 mV | 23.5 mV | tt | extracted core | met |
+| Whole regulator, every corner (function) | at most 35 mV | 62.0 mV | ff_hot, the end of a release | extracted core | missed, pending |
+| Model against transistors, active undershoot (model_undershoot) | at most 20 % | 18.4 % (0.7 to 18.4) | ff_hot | model and extracted core | met |
 | Supply rejection at 1 MHz (psr_1mhz, stretch) | at most -20 dB | +0.44 dB | tt, 5 mA | extracted core | missed, gates nothing |
 | Quiescent current, stretch (iq_stretch) | at most 150 nA | 118.5 nA | tt | extracted core | met |
 
@@ -57,19 +57,19 @@ Rows of our own, from the same run:
 | VOUT and state at the idle current's operating point (idle_vout, idle_state) | 0.865 to 0.935 V, READY and the range asked | 0.899 to 0.909 V, all four in state | met |
 | Droop detector firing, retention (droop_fire_retention) | at most 100 ns | 178.3 ns at ss_hot (147 to 178) | missed, pending |
 | Droop detector firing, active (droop_fire_active) | at most 40 ns | 65.8 ns at ss_hot (55 to 66) | missed, pending |
-| Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 96 uV | met |
+| Detector output while VIN steps (droop_quiet_on_supply_steps) | at most 0.3 V | 95 uV | met |
 | Start-up at 5 mA with RANGE pulled up (range_startup) | at most 300 us | 325.1 us at ss_hot | missed, pending |
 | Wake during a ramp from 500 uA to 5 mA, join (wake_join) | at most 300 ns | 91.5 ns at ss_hot | met |
-| Wake during a ramp from 500 uA to 5 mA, dip and settled error (wake_ramp_dip, wake_ramp_settled) | 300 mV, 35 mV | 113.9 mV at ff_hot, 9.1 mV at ss_hot | met |
-| Wake at a constant 500 uA, dip and settled error (wake_constant_dip, wake_constant_settled) | 150 mV, 35 mV | 44.0 mV at ss_hot, 8.2 mV at ff_hot | met |
-| Wakes at 500 uA in the regulator sequence (dip_wake, dip_wake_again) | at most 150 mV | 42.9 mV at ss_hot | met |
+| Wake during a ramp from 500 uA to 5 mA, dip and settled error (wake_ramp_dip, wake_ramp_settled) | 300 mV, 35 mV | 113.5 mV at ff_hot, 9.1 mV at ss_hot | met |
+| Wake at a constant 500 uA, dip and settled error (wake_constant_dip, wake_constant_settled) | 150 mV, 35 mV | 44.1 mV at ss_hot, 8.2 mV at ff_hot | met |
+| Wakes at 500 uA in the regulator sequence (dip_wake, dip_wake_again) | at most 150 mV | 43.0 mV at ss_hot | met |
 | Dip of a 500 uA load in retention, regulator sequence (dip_retention_load) | at most 150 mV | 150.4 mV at tt | missed, pending |
-| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 198.9 nA, ss_cold sample 24, which has not settled (pending, mc_idle_window) | met |
+| Idle current of each mismatch sample (mc_idle) | at most 300 nA | 103.2 nA, ss_cold sample 2, every sample settled in the window (0.889 to 0.916 V) | met |
 | Fast step to 100 uA, 250 uA, 500 uA or 1 mA, active, error over the last 20 us of a 100 us hold (partial_step_held) | at most 35 mV | 11.4 mV at ff_hot, 100 uA (the settled level) | met |
 | Retention entered at the minimum load, held and regulating 300 us later (retention_entry_held, retention_entry_held_fast_low) | held | held at every corner and at ff, 1.08 V and 0 C, after a sag of 41.7 to 81.4 mV | met |
 | The model's own active undershoot (model_undershoot_active) | at most 300 mV | 225.2 mV at tt (201.5 to 225.2), from the model | met |
 
-The regulator sequence's other rows are listed in `signoff/ldo.toml`, and those not met stand in `signoff/pending` with their figures. On the schematic, before the core was drawn, the start-up, range start-up and 500 uA load rows were met. The extracted core's wiring slows the droop detector's first stages and the start-up's handover, and doc/design.rst (Layout) and doc/failures.rst say how far the layout has been changed for it. The core is nearly five times the architecture's area budget, which `signoff/pending` lists.
+The regulator sequence's other rows are listed in `signoff/ldo.toml`, and those not met stand in `signoff/pending` with their figures. On the schematic, before the core was drawn, the range start-up and 500 uA load rows were met. The extracted core's wiring slows the droop detector's first stages, and doc/design.rst (Layout) and doc/failures.rst say how far the layout has been changed for it. The core is nearly five times the architecture's area budget, which `signoff/pending` lists.
 
 A droop or a low VOUT holds the active range until RANGE is released. So a 500 uA step or a loaded retention entry leaves the regulator active, and the posts withhold the figures of a wake that starts in the active range rather than report a wake that did not happen. The regulator sequence and the wake bench therefore release RANGE after such an event, ask for retention again and reach 500 uA on a staircase, and every wake in them starts from retention at every corner.
 
