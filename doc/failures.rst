@@ -793,11 +793,18 @@ Release error at ff_hot in the regulator sequence
 -------------------------------------------------
 At ff_hot the regulator sequence's release from 5 mA ends 62.0 mV high,
 which is the function row's only miss. While the 5 mA load lasts, the
-adaptive share on VCTRL's follower sink raises the follower's VGS, and the
-EA lifts VE by about 83 mV to hold VOUT. At the release VCTRL rises by
-140 mV within about 2 us, the follower's VGS falls to 0.11 V against 0.18 V at
-idle, and VOUT settles some 60 mV high until the EA walks VE back down at
-about 1 mV/us. Two changes were tried on copies of the extracted core (runs
-not kept) and left out. A capacitor of 1 or 2 pF from VCTRL to VSS barely
-slowed the rise and gave 67.9 and 70.6 mV. A wider and shorter follower
-(8/4 or 16/2 um against 4/8 um) gave 48.8 and 54.0 mV, still over 35 mV.
+adaptive share on VCTRL's follower sink raises the follower's VGS to
+0.27 V (0.18 V at 500 uA), and the EA lifts VE by 83 mV to hold VOUT. At the
+release the share vanishes, VCTRL rises by 140 mV within about 2 us as the
+follower's VGS falls to 0.11 V, and VOUT settles some 60 mV high until the
+EA walks VE back down at about 1 mV/us. At this corner MC1's VSG hardly moves with load (0.155 V at
+500 uA and 0.156 V at 5 mA), so the follower's adaptive share, matched to
+MC1's, only moves VCTRL away from where it must be. Three changes were
+tried on copies of the extracted core (runs not kept) and left out. A
+capacitor of 1 or 2 pF from VCTRL to VSS barely slowed the rise and gave
+67.9 and 70.6 mV. A wider and shorter follower (8/4 or 16/2 um against
+4/8 um) gave 48.8 and 54.0 mV. A share a quarter as large (XMSNKA 0.3/8 um)
+brought ff_hot to 27.4 mV, but at the other corners MC1's VSG does follow
+the load, and the regulator sequence then ended a phase 69.1 mV off at tt,
+49.4 mV at ff_room, 49.1 mV at ss_cold and 38.5 mV at ss_hot (signoff run
+of the drawn core, not kept).
