@@ -737,9 +737,13 @@ both undershoots) are judged on the schematic until the layout exists.
 
 On the extracted core (``signoff run signoff/ldo.toml`` on commit
 29c40ff) the function row is missed at ff_hot alone, with 62.0 mV against
-35 mV, and every other binding row is met. Of the stretch rows, PSR at
-1 MHz is missed (+0.44 dB against -20 dB) and the 150 nA quiescent current
-is met (118.5 nA).
+35 mV, and every other binding row is met at the five corners. At ff,
+1.08 V and 70 C, a crossing of the supply and temperature ranges, the
+regulator does not hold 5 mA in the active range (VOUT slides to 0.630 V at
+the end of the step bench's hold, extracted core of commit 6e84417).
+``signoff/pending`` lists this, and the circuit is not mended yet. Of the
+stretch rows, PSR at 1 MHz is missed (+0.44 dB against -20 dB) and the
+150 nA quiescent current is met (118.5 nA).
 
 The rows below are our own, beyond the specification's.
 
